@@ -1,0 +1,57 @@
+shuteye-clock oscillator at mid trim
+.include circuits/shuteye_osc.spice
+.param code=16
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* enable and trim pins through 10 kohm, 1 us edges
+ven en_src 0 pwl(0 0 5u 0 6u {vdd})
+ren en_src en 10k
+vt0 t0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1 t1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 t4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rt0 t0_src trim0 10k
+rt1 t1_src trim1 10k
+rt2 t2_src trim2 10k
+rt3 t3_src trim3 10k
+rt4 t4_src trim4 10k
+
+* always-on reference through its source impedance
+vref vref_src 0 0.6
+rref vref_src vref 100k
+
+xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
+
+* clk load: four flip-flop clock pins and a wire
+xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
+xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
+xwclk clk 0 cparasitic c=20f
+
+.save v(clk) v(vddl) i(vdd) i(vddl)
+
+.control
+tran 20n 1.35m
+let half = v(vddl)[0]/2
+meas tran t_first when v(clk)=$&half rise=1 td=1.0m
+meas tran t_last when v(clk)=$&half rise=9 td=1.0m
+meas tran clk_avg avg v(clk) from=$&t_first to=$&t_last
+meas tran idd_avg avg i(vdd) from=$&t_first to=$&t_last
+meas tran iddl_avg avg i(vddl) from=$&t_first to=$&t_last
+let freq = 8/(t_last - t_first)/1e3
+let duty = 100*clk_avg/v(vddl)[0]
+let idd = -1e6*idd_avg
+let iddl = -1e6*iddl_avg
+let itotal = idd + iddl
+echo "freq_khz = $&freq"
+echo "duty_pct = $&duty"
+echo "idd_ua = $&idd"
+echo "iddl_ua = $&iddl"
+echo "itotal_ua = $&itotal"
+.endc
+.end

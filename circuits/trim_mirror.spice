@@ -1,0 +1,67 @@
+* trim_mirror: cascoded PMOS mirror, 5-bit trim on the diode side
+* Unit: main 0.5/5 at vbp under a 0.5/1 cascode at vbc, about 1 nA at mid code.
+* A group is one kit device with m set to its unit count. Its cascode gate is
+* pulled to vdd to switch it off, so no switch sits in the current path.
+
+.subckt trim_mirror vdd vss en trim0 trim1 trim2 trim3 trim4 iref vbp vbc icha ichb
+
+* diode side, base of 51 units
+xmb0 db0 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=51
+xcb0 vbp vbc db0 vdd sg13_hv_pmos w=0.5u l=1u m=51
+
+* trim groups, 2 to 32 units, on while their bit is low
+xm1 d1 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=2
+xc1 vbp g1 d1 vdd sg13_hv_pmos w=0.5u l=1u m=2
+xs1 trim0 g1 vbc vdd vdd trim_switch
+
+xm2 d2 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=4
+xc2 vbp g2 d2 vdd sg13_hv_pmos w=0.5u l=1u m=4
+xs2 trim1 g2 vbc vdd vdd trim_switch
+
+xm3 d3 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=8
+xc3 vbp g3 d3 vdd sg13_hv_pmos w=0.5u l=1u m=8
+xs3 trim2 g3 vbc vdd vdd trim_switch
+
+xm4 d4 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=16
+xc4 vbp g4 d4 vdd sg13_hv_pmos w=0.5u l=1u m=16
+xs4 trim3 g4 vbc vdd vdd trim_switch
+
+xm5 d5 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=32
+xc5 vbp g5 d5 vdd sg13_hv_pmos w=0.5u l=1u m=32
+xs5 trim4 g5 vbc vdd vdd trim_switch
+
+* wire from the reference input to the gate line
+xr0 iref vbp vss rppd w=1u l=1u
+
+* charging outputs, 38 units each
+xma da vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
+xca icha vbc da vdd sg13_hv_pmos w=0.5u l=1u m=38
+xmc dc vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
+xcc ichb vbc dc vdd sg13_hv_pmos w=0.5u l=1u m=38
+
+* cascode bias
+* Eight units into an NMOS mirror, which pulls the same current through a
+* long PMOS diode. Its Vsg sets vbc, about 0.2 V of Vsd on the main devices.
+xmq dq vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=8
+xnq dq dq vss vss sg13_hv_nmos w=0.5u l=10u
+xnr vbc dq vss vss sg13_hv_nmos w=0.5u l=10u
+xpd vbc vbc vdd vdd sg13_hv_pmos w=0.5u l=10u m=1
+
+* disable: gates to vdd
+xpe vbp en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xpf vbc en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+
+* wire loads
+xw1 vbp vdd cparasitic c=30f
+xw2 vbc vdd cparasitic c=30f
+xw3 icha vss cparasitic c=10f
+xw4 ichb vss cparasitic c=10f
+.ends trim_mirror
+
+* trim_switch: cascode gate to vbc while bit is low, to vdd while it is high
+.subckt trim_switch bit gate vbc vdd vss
+xpon gate bit vbc vdd sg13_hv_pmos w=0.5u l=0.5u
+xpoff gate bitb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xinp bitb bit vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xinn bitb bit vss vss sg13_hv_nmos w=0.5u l=0.6u
+.ends trim_switch
