@@ -31,7 +31,7 @@ xc5 vbp g5 d5 vdd sg13_hv_pmos w=0.5u l=1u m=32
 xs5 trim4 g5 vbc vdd vdd trim_switch
 
 * wire from the reference input to the gate line
-xr0 iref vbp vss rppd w=1u l=1u
+xr0 iref vbp vss rsil w=0.5u l=0.5u
 
 * charging outputs, 38 units each
 xma da vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38

@@ -1,0 +1,76 @@
+shuteye-clock comparator delay on the real ramp
+
+* supply and bias
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref iref vss 80n
+xmirror vdd vss vdd vss vss vss vss vdd iref vbp vbc icha ichb trim_mirror
+
+* reference, 0.6 V through 100 kohm
+vref vref_src vss 0.6
+rref vref_src vref 100k
+xw1 vref vss cparasitic c=20f
+
+* The enable follows the supply so that alter changes both.
+venable enable_level vss pwl(0 0 2u 0 2.05u 1)
+benable enable_drive vss v = v(enable_level) * v(vdd)
+renable enable_drive en 10k
+
+* capacitors, B is held while A ramps
+xcapa icha rsta vss timing_cap
+xcapb ichb rstb vss timing_cap
+
+* comparator under test, loaded by the latch
+xcmp vdd vss vbp vbc vref icha set_n comparator
+xw2 set_n vss cparasitic c=5f
+vreset reset_level vss {vdd}
+rreset reset_level reset_n 100k
+xlatch vdd vss en set_n reset_n q rsta rstb sr_latch
+xw3 q vss cparasitic c=5f
+
+.options method=gear reltol=1e-4
+.save v(icha) v(set_n) v(q) v(rsta) v(vdd) v(vref)
+
+.control
+foreach supply 2.2 3.6
+  alter vsup dc=$supply
+  alter vreset dc=$supply
+  tran 5n 24u
+
+  let half = $supply / 2
+  let t_release = -1
+  let t_cross = -1
+  let t_out = -1
+  let t_q = -1
+  meas tran t_release when v(rsta)=half fall=1
+  meas tran t_cross when v(icha)=0.6 rise=1
+  meas tran t_out when v(set_n)=half fall=1
+  meas tran t_q when v(q)=half rise=1
+  if t_release < 0 or t_cross < 0 or t_out < 0 or t_q < 0
+    echo measure failed at vdd = $supply
+    quit 1
+  end
+  if t_out < t_cross or t_q < t_out
+    echo edges out of order at vdd = $supply
+    quit 1
+  end
+
+  * Vectors die with their plot, so the figures move to variables.
+  let td = (t_out - t_cross) * 1e6
+  let tq = (t_q - t_cross) * 1e6
+  let half_period = (t_out - t_release) * 1e6
+  set td_$supply = "$&td"
+  set tq_$supply = "$&tq"
+  set half_$supply = "$&half_period"
+end
+
+echo td_2v2_us = $td_2.2
+echo td_3v6_us = $td_3.6
+echo tq_2v2_us = $tq_2.2
+echo tq_3v6_us = $tq_3.6
+echo half_period_2v2_us = $half_2.2
+let change = 200 * ($td_3.6 - $td_2.2) / ($half_2.2 + $half_3.6)
+echo td_change_pct = $&change
+.endc
+
+.end

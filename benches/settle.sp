@@ -1,0 +1,48 @@
+shuteye-clock settling from enable
+.include circuits/shuteye_osc.spice
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* en rises at 20 us through 10 kohm with a 1 us edge; code 16
+ven en_src 0 pwl(0 0 20u 0 21u {vdd})
+ren en_src en 10k
+rt4 vdd trim4 10k
+vref vref_src 0 0.6
+rref vref_src vref 100k
+
+xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc
+xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
+xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
+xwclk clk 0 cparasitic c=20f
+
+.save v(clk) v(vddl) v(en)
+
+.control
+tran 20n 3.1m
+let half = v(vddl)[0]/2
+meas tran t_en when v(en)=$&half rise=1
+let t_check = t_en + 1m
+let t_mid = t_en + 2m
+let t_end = t_en + 2.8m
+
+* period that follows 1 ms after the edge, and two late periods
+meas tran t_a0 when v(clk)=$&half rise=1 td=$&t_check
+meas tran t_a1 when v(clk)=$&half rise=2 td=$&t_check
+meas tran t_b0 when v(clk)=$&half rise=1 td=$&t_mid
+meas tran t_b4 when v(clk)=$&half rise=5 td=$&t_mid
+meas tran t_c0 when v(clk)=$&half rise=1 td=$&t_end
+meas tran t_c4 when v(clk)=$&half rise=5 td=$&t_end
+let period_1ms = t_a1 - t_a0
+let period_mid = (t_b4 - t_b0)/4
+let period_final = (t_c4 - t_c0)/4
+let error = 100*abs(period_1ms - period_final)/period_final
+let late_change = 100*abs(period_mid - period_final)/period_final
+let p1 = 1e6*period_1ms
+let pf = 1e6*period_final
+echo "error_pct = $&error"
+echo "late_change_pct = $&late_change"
+echo "period_1ms_us = $&p1"
+echo "period_final_us = $&pf"
+.endc
+.end
