@@ -2,69 +2,69 @@
 
 .param lin=1.5u
 
-.subckt cell nin out vss lout=1u
+.subckt nagata_probe nin out vss lout=1u
 * input device and its resistor
 xm1 mid nin vss vss sg13_hv_nmos w=2u l={lin}
 xr nin mid vss rhigh w=0.5u l=123.5u
 * output device
 xmk out mid vss vss sg13_hv_nmos w=2u l={lout}
-.ends cell
+.ends nagata_probe
 
 * ideal drive, 1 uA per volt of vsw
 vsw sw 0 0.09
 vcas cas 0 0.5
 
 gl0p45 0 nl0p45 sw 0 1u
-xl0p45 nl0p45 dl0p45 0 cell lout=0.45u
+xl0p45 nl0p45 dl0p45 0 nagata_probe lout=0.45u
 vml0p45 cas dl0p45 0
 gl0p6 0 nl0p6 sw 0 1u
-xl0p6 nl0p6 dl0p6 0 cell lout=0.6u
+xl0p6 nl0p6 dl0p6 0 nagata_probe lout=0.6u
 vml0p6 cas dl0p6 0
 gl1 0 nl1 sw 0 1u
-xl1 nl1 dl1 0 cell lout=1u
+xl1 nl1 dl1 0 nagata_probe lout=1u
 vml1 cas dl1 0
 gl1p5 0 nl1p5 sw 0 1u
-xl1p5 nl1p5 dl1p5 0 cell lout=1.5u
+xl1p5 nl1p5 dl1p5 0 nagata_probe lout=1.5u
 vml1p5 cas dl1p5 0
 gl2 0 nl2 sw 0 1u
-xl2 nl2 dl2 0 cell lout=2u
+xl2 nl2 dl2 0 nagata_probe lout=2u
 vml2 cas dl2 0
 gl3 0 nl3 sw 0 1u
-xl3 nl3 dl3 0 cell lout=3u
+xl3 nl3 dl3 0 nagata_probe lout=3u
 vml3 cas dl3 0
 gl5 0 nl5 sw 0 1u
-xl5 nl5 dl5 0 cell lout=5u
+xl5 nl5 dl5 0 nagata_probe lout=5u
 vml5 cas dl5 0
 gl10 0 nl10 sw 0 1u
-xl10 nl10 dl10 0 cell lout=10u
+xl10 nl10 dl10 0 nagata_probe lout=10u
 vml10 cas dl10 0
 
 * rhigh feed from the supply, about 26 Mohm
 vfeed feed 0 3.0
 
 xrl0p45 feed fl0p45 0 rhigh w=0.5u l=8030u
-xfl0p45 fl0p45 el0p45 0 cell lout=0.45u
+xfl0p45 fl0p45 el0p45 0 nagata_probe lout=0.45u
 vfl0p45 cas el0p45 0
 xrl0p6 feed fl0p6 0 rhigh w=0.5u l=8030u
-xfl0p6 fl0p6 el0p6 0 cell lout=0.6u
+xfl0p6 fl0p6 el0p6 0 nagata_probe lout=0.6u
 vfl0p6 cas el0p6 0
 xrl1 feed fl1 0 rhigh w=0.5u l=8030u
-xfl1 fl1 el1 0 cell lout=1u
+xfl1 fl1 el1 0 nagata_probe lout=1u
 vfl1 cas el1 0
 xrl1p5 feed fl1p5 0 rhigh w=0.5u l=8030u
-xfl1p5 fl1p5 el1p5 0 cell lout=1.5u
+xfl1p5 fl1p5 el1p5 0 nagata_probe lout=1.5u
 vfl1p5 cas el1p5 0
 xrl2 feed fl2 0 rhigh w=0.5u l=8030u
-xfl2 fl2 el2 0 cell lout=2u
+xfl2 fl2 el2 0 nagata_probe lout=2u
 vfl2 cas el2 0
 xrl3 feed fl3 0 rhigh w=0.5u l=8030u
-xfl3 fl3 el3 0 cell lout=3u
+xfl3 fl3 el3 0 nagata_probe lout=3u
 vfl3 cas el3 0
 xrl5 feed fl5 0 rhigh w=0.5u l=8030u
-xfl5 fl5 el5 0 cell lout=5u
+xfl5 fl5 el5 0 nagata_probe lout=5u
 vfl5 cas el5 0
 xrl10 feed fl10 0 rhigh w=0.5u l=8030u
-xfl10 fl10 el10 0 cell lout=10u
+xfl10 fl10 el10 0 nagata_probe lout=10u
 vfl10 cas el10 0
 
 .control

@@ -1,4 +1,4 @@
-* comparator: PMOS-input two-stage, out falls when inn passes inp
+* comparator: PMOS-input two-stage, out falls when inn rises past inp
 
 .subckt comparator vdd vss vbp vbc inp inn out
 
@@ -7,15 +7,27 @@ xtail_main tail_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
 xtail_casc tail vbc tail_mid vdd sg13_hv_pmos w=0.5u l=1u m=38
 
 * input pair in its own well
-xpair_p stage1 inp tail tail sg13_hv_pmos w=6u l=3u
-xpair_n mirror inn tail tail sg13_hv_pmos w=6u l=3u
+xpair_p stage1 inp tail tail sg13_hv_pmos w=30u l=1.2u ng=6
+xpair_n mirror inn tail tail sg13_hv_pmos w=30u l=1.2u ng=6
 
 * first-stage load
-xload_d mirror mirror vss vss sg13_hv_nmos w=3u l=8u
-xload_o stage1 mirror vss vss sg13_hv_nmos w=3u l=8u
+xload_d mirror mirror vss vss sg13_hv_nmos w=10u l=4u
+xload_o stage1 mirror vss vss sg13_hv_nmos w=10u l=4u
+
+* stage1 floor
+* While the ramp is below inp, the clamp holds stage1 about 150 mV under the
+* gain device's threshold instead of letting it fall to vss. Both levels move
+* with the bias current, so the swing left to cover at a crossing is fixed and
+* the delay keeps scaling with 1/Ich. Its current comes from the tail and
+* fades out before the crossing, so it adds no supply current and no offset.
+xclamp tail floor stage1 vss sg13_hv_nmos w=0.5u l=1u
+xfloor_main floor_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=4
+xfloor_casc floor vbc floor_mid vdd sg13_hv_pmos w=0.5u l=1u m=4
+xfloor_top floor floor floor_low vss sg13_hv_nmos w=4u l=1u
+xfloor_bottom floor_low floor_low vss vss sg13_hv_nmos w=3u l=0.45u
 
 * second stage
-xgain out stage1 vss vss sg13_hv_nmos w=1u l=0.6u
+xgain out stage1 vss vss sg13_hv_nmos w=3u l=0.45u
 xout_main out_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
 xout_casc out vbc out_mid vdd sg13_hv_pmos w=0.5u l=1u m=38
 
@@ -23,5 +35,6 @@ xout_casc out vbc out_mid vdd sg13_hv_pmos w=0.5u l=1u m=38
 xw1 tail vss cparasitic c=3f
 xw2 mirror vss cparasitic c=2f
 xw3 stage1 vss cparasitic c=2f
-xw4 out vss cparasitic c=3f
+xw4 floor vss cparasitic c=2f
+xw5 out vss cparasitic c=3f
 .ends comparator

@@ -12,23 +12,23 @@ xcb0 vbp vbc db0 vdd sg13_hv_pmos w=0.5u l=1u m=51
 * trim groups, 2 to 32 units, on while their bit is low
 xm1 d1 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=2
 xc1 vbp g1 d1 vdd sg13_hv_pmos w=0.5u l=1u m=2
-xs1 trim0 g1 vbc vdd vdd trim_switch
+xs1 trim0 g1 vbc vdd vss trim_switch
 
 xm2 d2 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=4
 xc2 vbp g2 d2 vdd sg13_hv_pmos w=0.5u l=1u m=4
-xs2 trim1 g2 vbc vdd vdd trim_switch
+xs2 trim1 g2 vbc vdd vss trim_switch
 
 xm3 d3 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=8
 xc3 vbp g3 d3 vdd sg13_hv_pmos w=0.5u l=1u m=8
-xs3 trim2 g3 vbc vdd vdd trim_switch
+xs3 trim2 g3 vbc vdd vss trim_switch
 
 xm4 d4 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=16
 xc4 vbp g4 d4 vdd sg13_hv_pmos w=0.5u l=1u m=16
-xs4 trim3 g4 vbc vdd vdd trim_switch
+xs4 trim3 g4 vbc vdd vss trim_switch
 
 xm5 d5 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=32
 xc5 vbp g5 d5 vdd sg13_hv_pmos w=0.5u l=1u m=32
-xs5 trim4 g5 vbc vdd vdd trim_switch
+xs5 trim4 g5 vbc vdd vss trim_switch
 
 * wire from the reference input to the gate line
 xr0 iref vbp vss rsil w=0.5u l=0.5u
