@@ -40,7 +40,7 @@ xl10 nl10 dl10 0 nagata_probe lout=10u
 vml10 cas dl10 0
 
 * rhigh feed from the supply, about 26 Mohm
-vfeed feed 0 3.0
+vfeed feed 0 {vdd}
 
 xrl0p45 feed fl0p45 0 rhigh w=0.5u l=8030u
 xfl0p45 fl0p45 el0p45 0 nagata_probe lout=0.45u

@@ -27,7 +27,10 @@ xfloor_top floor floor floor_low vss sg13_hv_nmos w=4u l=1u
 xfloor_bottom floor_low floor_low vss vss sg13_hv_nmos w=3u l=0.45u
 
 * second stage
-xgain out stage1 vss vss sg13_hv_nmos w=3u l=0.45u
+* The cascode keeps the swing of out off stage1, which would otherwise slow
+* the falling edge and leave the latch inputs near mid-supply for longer.
+xgain gain_drain stage1 vss vss sg13_hv_nmos w=3u l=0.45u
+xgain_casc out floor gain_drain vss sg13_hv_nmos w=3u l=0.45u
 xout_main out_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
 xout_casc out vbc out_mid vdd sg13_hv_pmos w=0.5u l=1u m=38
 
@@ -36,5 +39,6 @@ xw1 tail vss cparasitic c=3f
 xw2 mirror vss cparasitic c=2f
 xw3 stage1 vss cparasitic c=2f
 xw4 floor vss cparasitic c=2f
-xw5 out vss cparasitic c=3f
+xw5 gain_drain vss cparasitic c=1f
+xw6 out vss cparasitic c=3f
 .ends comparator

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the Nagata cell study from build/nagata/CORNER/nagata_*.txt."""
+"""Plot the Nagata cell study from the nagata_cell runs, one folder per corner."""
 
 import argparse
 import pathlib

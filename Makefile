@@ -1,0 +1,41 @@
+# shuteye-clock
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 3.0
+CONFIG := signoff/shuteye.toml
+PYTHON ?= python3
+
+.PHONY: sim test pytest signoff pending nagata span comparator
+
+sim:
+	signoff sim $(CONFIG) osc --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out build/sim
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# every configuration, whole; SIGNOFF OPEN still exits 0
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# one Nagata cell at three corners, and its two plots
+nagata:
+	signoff sim $(CONFIG) nagata_cell --corner tt,ss,ff --out build/nagata
+	$(PYTHON) scripts/plot_nagata_cell.py build/nagata/spec/nagata_cell
+
+# transistor span from the whole oscillator at codes 0 and 31
+span:
+	signoff sim $(CONFIG) osc --corner tt --at code=0,31 --out build/span
+	$(PYTHON) scripts/span.py build/span/spec/values.csv
+
+comparator:
+	signoff sim $(CONFIG) comparator --corner tt --out build/comparator
