@@ -1,6 +1,6 @@
 shuteye-clock comparator delay on the real ramp
 
-* supply and bias
+* supply, bias at mid trim
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 iref iref vss 80n
@@ -11,13 +11,17 @@ vref vref_src vss 0.6
 rref vref_src vref 100k
 xw1 vref vss cparasitic c=20f
 
-* The enable follows the supply so that alter changes both.
-venable enable_level vss pwl(0 0 2u 0 2.05u 1)
+* Enable and capacitor release follow the supply, so alter moves them too.
+venable enable_level vss pwl(0 0 1u 0 1.05u 1)
 benable enable_drive vss v = v(enable_level) * v(vdd)
 renable enable_drive en 10k
+vrelease release_level vss pwl(0 1 2u 1 2.05u 0)
+brelease release_drive vss v = v(release_level) * v(vdd)
+rrelease release_drive release 10k
 
-* capacitors, B is held while A ramps
-xcapa icha rsta vss timing_cap
+* Capacitor A is released by the bench and never reset, so out falls all the
+* way even when the latch flips earlier. B is held by the latch.
+xcapa icha release vss timing_cap
 xcapb ichb rstb vss timing_cap
 
 * comparator under test, loaded by the latch
@@ -27,9 +31,10 @@ vreset reset_level vss {vdd}
 rreset reset_level reset_n 100k
 xlatch vdd vss en set_n reset_n q rsta rstb sr_latch
 xw3 q vss cparasitic c=5f
+xw4 rsta vss cparasitic c=2f
 
 .options method=gear reltol=1e-4
-.save v(icha) v(set_n) v(q) v(rsta) v(vdd) v(vref)
+.save v(icha) v(set_n) v(q) v(release) v(vdd)
 
 .control
 foreach supply 2.2 3.6
@@ -42,7 +47,7 @@ foreach supply 2.2 3.6
   let t_cross = -1
   let t_out = -1
   let t_q = -1
-  meas tran t_release when v(rsta)=half fall=1
+  meas tran t_release when v(release)=half fall=1
   meas tran t_cross when v(icha)=0.6 rise=1
   meas tran t_out when v(set_n)=half fall=1
   meas tran t_q when v(q)=half rise=1
@@ -50,7 +55,7 @@ foreach supply 2.2 3.6
     echo measure failed at vdd = $supply
     quit 1
   end
-  if t_out < t_cross or t_q < t_out
+  if t_cross < t_release or t_out < t_cross or t_q < t_cross
     echo edges out of order at vdd = $supply
     quit 1
   end
@@ -69,6 +74,7 @@ echo td_3v6_us = $td_3.6
 echo tq_2v2_us = $tq_2.2
 echo tq_3v6_us = $tq_3.6
 echo half_period_2v2_us = $half_2.2
+echo half_period_3v6_us = $half_3.6
 let change = 200 * ($td_3.6 - $td_2.2) / ($half_2.2 + $half_3.6)
 echo td_change_pct = $&change
 .endc

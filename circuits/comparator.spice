@@ -16,10 +16,11 @@ xload_o stage1 mirror vss vss sg13_hv_nmos w=10u l=4u
 
 * stage1 floor
 * While the ramp is below inp, the clamp holds stage1 about 150 mV under the
-* gain device's threshold instead of letting it fall to vss. Both levels move
-* with the bias current, so the swing left to cover at a crossing is fixed and
-* the delay keeps scaling with 1/Ich. Its current comes from the tail and
-* fades out before the crossing, so it adds no supply current and no offset.
+* threshold of the gain device instead of letting it fall to vss. Both levels
+* follow the bias current, so the swing left at a crossing stays the same and
+* the delay keeps scaling with 1/Ich. The clamp current is taken from the tail
+* and has died out by the crossing, so it moves neither the offset nor the
+* supply current. Only the four-unit bias branch is extra.
 xclamp tail floor stage1 vss sg13_hv_nmos w=0.5u l=1u
 xfloor_main floor_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=4
 xfloor_casc floor vbc floor_mid vdd sg13_hv_pmos w=0.5u l=1u m=4

@@ -7,17 +7,19 @@ xenb_p enb en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xenb_n enb en vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * q = en and not (set_n and qb)
+* The NMOS on set_n and reset_n are long because the comparator edges take
+* tens of ns, and a full-size device would fight the pull-up for that long.
 xq_pe q_top enb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xq_ps q set_n q_top vdd sg13_hv_pmos w=1u l=0.5u
 xq_pq q qb q_top vdd sg13_hv_pmos w=1u l=0.5u
-xq_ns q set_n q_mid vss sg13_hv_nmos w=0.5u l=0.6u
+xq_ns q set_n q_mid vss sg13_hv_nmos w=0.3u l=3u
 xq_nq q_mid qb vss vss sg13_hv_nmos w=0.5u l=0.6u
 xq_ne q enb vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * qb = not (reset_n and q)
 xqb_pr qb reset_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xqb_pq qb q vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xqb_nr qb reset_n qb_mid vss sg13_hv_nmos w=0.5u l=0.6u
+xqb_nr qb reset_n qb_mid vss sg13_hv_nmos w=0.3u l=3u
 xqb_nq qb_mid q vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * rsta = q or not en
