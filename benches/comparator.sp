@@ -33,7 +33,6 @@ xlatch vdd vss en set_n reset_n q rsta rstb sr_latch
 xw3 q vss cparasitic c=5f
 xw4 rsta vss cparasitic c=2f
 
-.options method=gear reltol=1e-4
 .save v(icha) v(set_n) v(q) v(release) v(vdd)
 
 .control

@@ -2,9 +2,13 @@ shuteye-clock oscillator at mid trim
 .include circuits/shuteye_osc.spice
 .param code=16
 
-* supplies
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies through 10 ohm, decoupled on chip
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 10
+cvdd vdd 0 100p
+vddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 10
+cvddl vddl 0 100p
 
 * enable and trim pins through 10 kohm, 1 us edges
 ven en_src 0 pwl(0 0 5u 0 6u {vdd})
@@ -36,7 +40,7 @@ xwclk clk 0 cparasitic c=20f
 .save v(clk) v(vddl) i(vdd) i(vddl)
 
 .control
-tran 20n 1.35m
+tran 100n 1.5m
 let half = v(vddl)[0]/2
 meas tran t_first when v(clk)=$&half rise=1 td=1.0m
 meas tran t_last when v(clk)=$&half rise=9 td=1.0m

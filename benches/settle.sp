@@ -19,7 +19,7 @@ xwclk clk 0 cparasitic c=20f
 .save v(clk) v(vddl) v(en)
 
 .control
-tran 20n 3.1m
+tran 100n 3.1m
 let half = v(vddl)[0]/2
 meas tran t_en when v(en)=$&half rise=1
 let t_check = t_en + 1m

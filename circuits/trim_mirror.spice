@@ -33,11 +33,11 @@ xs5 trim4 g5 vbc vdd vss trim_switch
 * wire from the reference input to the gate line
 xr0 iref vbp vss rsil w=0.5u l=0.5u
 
-* charging outputs, 38 units each
-xma da vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
-xca icha vbc da vdd sg13_hv_pmos w=0.5u l=1u m=38
-xmc dc vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
-xcc ichb vbc dc vdd sg13_hv_pmos w=0.5u l=1u m=38
+* charging outputs, 39 units each, set from the measured delay for 29.6 kHz at mid code
+xma da vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=39
+xca icha vbc da vdd sg13_hv_pmos w=0.5u l=1u m=39
+xmc dc vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=39
+xcc ichb vbc dc vdd sg13_hv_pmos w=0.5u l=1u m=39
 
 * cascode bias
 * Eight units into an NMOS mirror, which pulls the same current through a
@@ -46,6 +46,12 @@ xmq dq vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=8
 xnq dq dq vss vss sg13_hv_nmos w=0.5u l=10u
 xnr vbc dq vss vss sg13_hv_nmos w=0.5u l=10u
 xpd vbc vbc vdd vdd sg13_hv_pmos w=0.5u l=10u m=1
+
+* bias line decoupling
+* The comparators' second stages kick vbp and vbc at every edge, and both
+* lines are driven from nA-level diodes, so each gets 0.5 pF to vdd.
+xdp vdd vbp cap_cmim w=18.3u l=18.3u
+xdc vdd vbc cap_cmim w=18.3u l=18.3u
 
 * disable: gates to vdd
 xpe vbp en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
