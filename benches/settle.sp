@@ -1,8 +1,13 @@
 shuteye-clock settling from enable
 .include circuits/shuteye_osc.spice
 
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies through 10 ohm, decoupled on chip
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 10
+cvdd vdd 0 100p
+vddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 10
+cvddl vddl 0 100p
 
 * en rises at 20 us through 10 kohm with a 1 us edge; code 16
 ven en_src 0 pwl(0 0 20u 0 21u {vdd})
@@ -14,6 +19,8 @@ rref vref_src vref 100k
 xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
 
 .save v(clk) v(vddl) v(en)
