@@ -15,7 +15,11 @@ TRIM_VDD = 3.0
 TRIM_TEMP = 27.0
 SUPPLIES = (2.2, 3.0, 3.6)
 TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
-JOBS = 2
+JOBS = 3
+
+# The settle bench shows the period final well before 0.5 ms, so each run here
+# measures its eight periods from 0.5 ms instead of the osc bench's 1.0 ms.
+OSC_WINDOW = (("td=1.0m", "td=0.5m"), ("tran 100n 1.5m", "tran 100n 1.0m"))
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -63,7 +67,12 @@ def _body(root):
         if text.startswith(".include") or text.startswith(".param code") or text == ".end":
             continue
         body.append(line)
-    return "\n".join(body)
+    text = "\n".join(body)
+    for old, new in OSC_WINDOW:
+        if old not in text:
+            raise BenchError(f"benches/osc.sp has no '{old}' to shorten")
+        text = text.replace(old, new)
+    return text
 
 
 def simulate(folder, code, vdd, temp):
