@@ -26,12 +26,12 @@ xwclk clk 0 cparasitic c=20f
 .save v(clk) v(vddl) v(en)
 
 .control
-tran 100n 3.1m
+tran 100n 2.15m
 let half = v(vddl)[0]/2
 meas tran t_en when v(en)=$&half rise=1
 let t_check = t_en + 1m
-let t_mid = t_en + 2m
-let t_end = t_en + 2.8m
+let t_mid = t_en + 1.4m
+let t_end = t_en + 1.8m
 
 * period that follows 1 ms after the edge, and two late periods
 meas tran t_a0 when v(clk)=$&half rise=1 td=$&t_check
