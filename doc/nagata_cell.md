@@ -75,4 +75,4 @@ M1 and every output device of the reference are drawn at 1.5 um, and the widths 
 
 ## Running the study
 
-The testbench prints its results as `name = number` lines and writes its curves to files named nagata_peak, nagata_drain and nagata_fed with the temperature (cold, room or hot) in the name. It is run once per corner with that corner's kit header, each in its own folder under build/nagata. `scripts/plot_nagata_cell.py build/nagata` reads the three folders and writes the two plots above. It needs numpy and matplotlib.
+The testbench prints its results as `name = number` lines and writes its curves to files named nagata_peak, nagata_drain and nagata_fed with the temperature (cold, room or hot) in the name. `make nagata` runs it once per corner through signoff, each corner in its own folder under build/nagata/spec/nagata_cell, and then `scripts/plot_nagata_cell.py` reads the three folders and writes the two plots above (numpy and matplotlib). The plots in doc/plots are generated files, made by that target.
