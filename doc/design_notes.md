@@ -1,0 +1,41 @@
+# Design notes
+
+Each failure met while building the circuit, with its cause and the fix. Figures are from the schematic.
+
+## Nagata reference
+
+**Supply flatness of one cell.** A single cell fed through 26 Mohm of rhigh changes by 9 to 12% from 2.2 to 3.6 V at every length and corner, because the feed current changes by a factor of 1.9 and one peak is flat over only part of that. Four cells on staggered taps of one ladder, with taps and widths fitted together at tt, ss and ff, bring the change to 0.2 to 0.5%.
+
+**Cascode bias.** A diode stack fed straight from rhigh needs about 200 Mohm for 10 nA. A small Nagata cell on tap 2 drives a PMOS mirror into two stacked diodes instead, for about 5 nA, and its current follows the reference so the cascode gate does not follow vdd.
+
+**Temperature, rhigh ladder.** The flat sum follows n VT over the ladder resistance, so rhigh's negative temperature coefficient doubled the rise to +74% from -20 to 70 C. The ladder is now rppd, which gives +38%. This is still far outside the drift limit and is open.
+
+**Temperature, short outputs.** Output devices shorter than M1 have a temperature-fixed point, but it comes from the threshold difference against M1, which grows with temperature and moves with the corners (weight 1.3 to 5.6 over the corners at 0.45 um). These were rejected.
+
+**Temperature, moderate inversion.** One fed cell with M1 2/10 and a 2/0.6 output in moderate inversion was nearly flat over temperature, but at over 4 times the current and with a corner-sensitive 0.6 um output. Not carried into the block yet.
+
+## Trim mirror
+
+**Trim switch on the wrong rail.** The inverters of the trim switches had their NMOS sources on vdd, so an off group's cascode gate sat at 2.9 V instead of vdd. The switch cell's vss port now goes to vss.
+
+**Bias lines kicked by the comparators.** vbp and vbc are driven from nA-level diodes, and every edge of a comparator's second stage couples into them. Each line now has 0.5 pF of cap_cmim to vdd.
+
+**Operating point.** At nA levels the operating point of the mirror needs gmin stepping, which cost about 2 s for each point of a DC sweep. With gmin at 1e-15 S and abstol at 1e-14 A the sweep runs in seconds.
+
+## Comparator and latch
+
+**Delay that does not scale.** With a plain mirror load the first-stage output fell to vss between crossings and had to climb about 0.6 V to the gain device's threshold, which moves with ln(Ich). That left about 100 ns of delay that did not scale with the charging current. A clamp now holds the node about 150 mV under the threshold, from replica diodes on four bias units, and the fixed part is about 20 ns.
+
+**Latch crowbar.** Falling edges of 100 to 200 ns into the NAND latch cost about 1.4 pC per edge (80 nA at tt). The gain device is now cascoded, which brings the edge to about 60 ns, and the latch's input NMOS are 0.3/3, so the latch draws 17 nA at tt.
+
+## Testbenches and ngspice
+
+**Timestep too small at latch edges.** The whole oscillator with four sg13g2_dfrbp_1 clock pins on clk stopped with 'timestep too small' at a random latch edge, naming a quiet node (en, trim0 or vdd). Without the flip-flops, or with other loads, it ran. Smaller gmin and abstol alone did not help. With trtol=1 it runs at every corner, at about twice the run time, and the benches feed both supplies through 10 ohm with 100 pF on chip.
+
+**Measurement window at ss.** The osc bench measured eight periods from 1.0 ms in a 1.35 ms run, which is too short at ss (20.6 kHz). The run is now 1.5 ms.
+
+**Deck must use the supply parameter.** signoff refuses a deck that never uses {vdd}. The fed sweep of the cell study now starts from {vdd}.
+
+**alterparam and reset.** In a .control loop, `reset` after `alterparam` sets the temperature back to its default. Set `option temp` after each `reset`.
+
+**ngspice control language.** `$tag.txt` is read as a variable named tag.txt, so write `{$tag}.txt`. List words such as 0p45 are read as numbers, so labels start with a letter. `meas` in a .control block prints its own `name = value` line.
