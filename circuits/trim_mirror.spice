@@ -3,9 +3,11 @@
 * A group is one kit device with m set to its unit count. Its cascode gate is
 * pulled to vdd to switch it off, so no switch sits in the current path.
 
-.subckt trim_mirror vdd vss en trim0 trim1 trim2 trim3 trim4 iref vbp vbc icha ichb
+.subckt trim_mirror vdd vss en trim0 trim1 trim2 trim3 trim4 vbp vbc icha ichb
 
 * diode side, base of 51 units
+* The reference current enters vbp, which is both the cascode drains of the
+* diode side and the gate line.
 xmb0 db0 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=51
 xcb0 vbp vbc db0 vdd sg13_hv_pmos w=0.5u l=1u m=51
 
@@ -29,9 +31,6 @@ xs4 trim3 g4 vbc vdd vss trim_switch
 xm5 d5 vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=32
 xc5 vbp g5 d5 vdd sg13_hv_pmos w=0.5u l=1u m=32
 xs5 trim4 g5 vbc vdd vss trim_switch
-
-* wire from the reference input to the gate line
-xr0 iref vbp vss rsil w=0.5u l=0.5u
 
 * charging outputs, 39 units each, set from the measured delay for 29.6 kHz at mid code
 xma da vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=39
