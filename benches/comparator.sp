@@ -1,10 +1,9 @@
 shuteye-clock comparator delay on the real ramp
 
-* supply, bias at mid trim
+* supply, core at mid trim
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref iref vss 80n
-xmirror vdd vss vdd vss vss vss vss vdd iref vbp vbc icha ichb trim_mirror
+xcore vdd vss vdd vss vss vss vss vdd vbp vbc icha ichb shuteye_core
 
 * reference, 0.6 V through 100 kohm
 vref vref_src vss 0.6
