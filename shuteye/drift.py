@@ -21,6 +21,14 @@ JOBS = 3
 # measures its eight periods from 0.5 ms instead of the osc bench's 1.0 ms.
 OSC_WINDOW = (("td=1.0m", "td=0.5m"), ("tran 100n 1.5m", "tran 100n 1.0m"))
 
+# A run that stops on 'timestep too small' is repeated with another time grid.
+# The waveform is the same circuit's, so any attempt that finishes is valid.
+RETRIES = (
+    ("", ""),
+    (".option vntol=1e-7", ""),
+    ("", " 0 50n"),
+)
+
 _FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -75,25 +83,7 @@ def _body(root):
     return text
 
 
-def simulate(folder, code, vdd, temp):
-    """Frequency in Hz of the whole oscillator at one code, supply and temperature."""
-    root = Path.cwd()
-    name = f"osc_c{code}_v{vdd:.2f}_t{temp:+.0f}"
-    stdcells = os.path.join(_environment("PDK_ROOT"),
-                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    vddl = float(_environment("SIGNOFF_VDDL"))
-    deck = "\n".join([
-        f"shuteye-clock drift run {name}",
-        _header(),
-        f".include {_environment('SIGNOFF_NETLIST')}",
-        f".include {stdcells}",
-        f".include {root / 'circuits/shuteye_osc.spice'}",
-        f".temp {temp}",
-        f".param vdd={vdd} vddl={vddl} code={code}",
-        _body(root),
-        ".end",
-        "",
-    ])
+def _run(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=1800)
@@ -104,11 +94,42 @@ def simulate(folder, code, vdd, temp):
         if match:
             figures[match.group(1)] = match.group(2)
     if result.returncode != 0 or "freq_khz" not in figures:
-        raise BenchError(f"{name}: no frequency (see {name}.log)")
+        return None
     frequency = float(figures["freq_khz"]) * 1e3
     if not frequency > 0:
         raise BenchError(f"{name}: frequency {figures['freq_khz']} kHz")
     return frequency
+
+
+def simulate(folder, code, vdd, temp):
+    """Frequency in Hz of the whole oscillator at one code, supply and temperature."""
+    root = Path.cwd()
+    name = f"osc_c{code}_v{vdd:.2f}_t{temp:+.0f}"
+    stdcells = os.path.join(_environment("PDK_ROOT"),
+                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    vddl = float(_environment("SIGNOFF_VDDL"))
+    body = _body(root)
+    for attempt, (option, step) in enumerate(RETRIES):
+        deck = "\n".join([
+            f"shuteye-clock drift run {name}",
+            _header(),
+            option,
+            f".include {_environment('SIGNOFF_NETLIST')}",
+            f".include {stdcells}",
+            f".include {root / 'circuits/shuteye_osc.spice'}",
+            f".temp {temp}",
+            f".param vdd={vdd} vddl={vddl} code={code}",
+            body.replace("tran 100n 1.0m", "tran 100n 1.0m" + step),
+            ".end",
+            "",
+        ])
+        tag = name if attempt == 0 else f"{name}_retry{attempt}"
+        frequency = _run(folder, tag, deck)
+        if frequency is not None:
+            if attempt:
+                print(f"# {name}: finished on retry {attempt}", flush=True)
+            return frequency
+    raise BenchError(f"{name}: no frequency after {len(RETRIES)} attempts (see {name}*.log)")
 
 
 def procedure(run):

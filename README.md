@@ -1,0 +1,65 @@
+# shuteye-clock
+
+shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws well under 1.5 uA. Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
+
+```
+ vdd 2.2..3.6 V     en, trim[4:0]
+   |                    |
+ +-v--------------------v-------------------+
+ | shuteye_core                             |
+ |  nagata_ref --> trim_mirror              |--vbp, vbc--> comparators
+ +----------------------+----------+--------+
+                       icha       ichb
+                        |          |
+          timing_cap A -+          +- timing_cap B  <-- rsta, rstb
+                        |          |
+ vref 0.6 V ----> comparator A   comparator B
+                        | set_n    | reset_n
+                        +-> sr_latch <-+--> rsta, rstb
+                               | q
+                        level_shifter (vddl 1.2 V)
+                               | clk
+```
+
+## Results
+
+All figures below come from the schematic with estimated wire loads, in ngspice with the kit's corner models. Nothing is extracted yet, and the Verilog-A model and the test-mode logic are not built. Each figure names the run that made it. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs) and ff (3.6 V, 70 C, bcs).
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Frequency at code 16 (kHz) | 29.08 | 24.26 | 34.15 | 26.2 to 39.3 at tt | osc |
+| Duty cycle (%) | 50.02 | 50.01 | 50.04 | | osc |
+| Total supply current (uA) | 0.386 | 0.292 | 0.596 | 1.5 at tt (stretch 0.8) | osc |
+| Reference change, 2.2 to 3.6 V (%) | 0.74 | 0.47 | 0.92 | 2 | ref_supply |
+| Same, worst of 8 mismatch samples (%) | 1.59 | | | 2 | ref_supply, samples 8 |
+| Period error 1 ms after enable (%) | | | | 2 | settle |
+| Comparator delay at 2.2 / 3.6 V (us) | 0.868 / 0.907 | | | | comparator |
+| Frequency at codes 0 / 31 (kHz) | | | | | make span |
+
+The supply current at tt splits into 0.377 uA from vdd and 0.010 uA from vddl. It leaves out the test-mode logic, which is not built yet.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the design machine. `signoff run signoff/shuteye.toml` simulates every bench at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built, are listed in signoff/pending with their reasons, and CI prints that list.
+
+## Use
+
+```
+make sim CORNER=tt TEMP=27 VDD=3.0   # whole oscillator: frequency, duty cycle, supply current
+.ci/run                              # installs what the tests need, then runs make test
+```
+
+`make test` runs the Python tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending. Other targets are `make nagata` (the one-cell study of doc/nagata_cell.md), `make span` (the whole oscillator at codes 0 and 31) and `make comparator`.
+
+`python -m shuteye.trim --count 31250 --periods 1024 --fref 1e6 --code 16` turns a tester count into a trim code.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit per block, and the top shuteye_osc |
+| benches/ | ngspice testbenches |
+| shuteye/ | trim procedure, waveform measurements and the drift bench |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| doc/ | Nagata cell study, design review table and design notes |
+| tests/ | pytest tests and the planted circuit fault |
