@@ -12,13 +12,19 @@ Each failure met while building the circuit, with its cause and the fix. Figures
 
 **Temperature, short outputs.** Output devices shorter than M1 have a temperature-fixed point, but it comes from the threshold difference against M1, which grows with temperature and moves with the corners (weight 1.3 to 5.6 over the corners at 0.45 um). These were rejected.
 
-**Temperature, moderate inversion.** One fed cell with M1 2/10 and a 2/0.6 output in moderate inversion was nearly flat over temperature, but at over 4 times the current and with a corner-sensitive 0.6 um output. Not carried into the block yet.
+**Temperature, matched cells in moderate inversion.** With M1 and the outputs both 0.3/10, the threshold cancels between them, and a sum that is flat over supply still rose by 26 to 37% from -20 to 70 C. Dropped.
+
+**Temperature, threshold branch.** A second branch now cancels the rise. A 0.3/10 NMOS follower, biased from the cascode's diode stack, leaves about 0.27 V across 4.5 Mohm of rhigh, and that current falls by about 17% from -20 to 70 C. The Nagata sum is scaled down to about 38% of iref, so the two slopes cancel. iref at tt and 3.0 V is 77.8, 78.8 and 78.1 nA at -20, 27 and 70 C (1.2% in all), and the supply change stays under 1% at every corner. The follower carries one threshold, so iref moves about 7.7% with the MOS corner alone. With the lock's corners, where the resistor corner acts the other way, the spread is 72.8 to 86.7 nA and the trim covers it. The cascode bias now comes from replica cells at L = 10 um on the same taps, so the stack current is flat over supply.
+
+**Output widths below 1.65 um.** Scaling the output widths to 0.9 to 2 um made the sum rise 3.9% over supply, through the narrow-width term of the threshold. Scaling through M1's width instead keeps the outputs at 1.65 um or more. Widening every device three times for matching moved the peaks and broke the supply flatness (3%), so the sizes stay as fitted.
 
 ## Trim mirror
 
 **Trim switch on the wrong rail.** The inverters of the trim switches had their NMOS sources on vdd, so an off group's cascode gate sat at 2.9 V instead of vdd. The switch cell's vss port now goes to vss.
 
 **Bias lines kicked by the comparators.** vbp and vbc are driven from nA-level diodes, and every edge of a comparator's second stage couples into them. Each line now has 0.5 pF of cap_cmim to vdd.
+
+**Link between iref and vbp.** A one-square rsil resistor joined the reference input to the gate line, so that the mirror could have both ports. It carried nA across nV, the resistor model warned of current density on every Newton step, and the operating point at -20 C failed. The reference current now enters vbp directly, and the mirror has no iref port.
 
 **Operating point.** At nA levels the operating point of the mirror needs gmin stepping, which cost about 2 s for each point of a DC sweep. With gmin at 1e-15 S and abstol at 1e-14 A the sweep runs in seconds.
 
@@ -31,6 +37,10 @@ Each failure met while building the circuit, with its cause and the fix. Figures
 ## Testbenches and ngspice
 
 **Timestep too small at latch edges.** The whole oscillator with four sg13g2_dfrbp_1 clock pins on clk stopped with 'timestep too small' at a random latch edge, naming a quiet node (en, trim0 or vdd). Without the flip-flops, or with other loads, it ran. Smaller gmin and abstol alone did not help. With trtol=1 it runs at every corner, at about twice the run time, and the benches feed both supplies through 10 ohm with 100 pF on chip.
+
+**Operating point at -20 C.** With en low almost every node is set by leakage, and the operating point at ss, 2.2 V and -20 C failed all its stepping methods. More iterations for the operating point and its source stepping (itl1 and itl6 at 500) let dynamic gmin stepping finish.
+
+**Time step at a few sweep points.** One drift point (ff, 3.6 V, -20 C) still stopped with 'timestep too small' 32 us into the run. A smaller vntol or a 50 ns limit on the step both ran it. The drift bench repeats a run that stops this way with those settings in turn, and says so in its output.
 
 **Measurement window at ss.** The osc bench measured eight periods from 1.0 ms in a 1.35 ms run, which is too short at ss (20.6 kHz). The run is now 1.5 ms.
 
