@@ -14,7 +14,7 @@ Each failure met while building the circuit, with its cause and the fix. Figures
 
 **Temperature, matched cells in moderate inversion.** With M1 and the outputs both 0.3/10, the threshold cancels between them, and a sum that is flat over supply still rose by 26 to 37% from -20 to 70 C. Dropped.
 
-**Temperature, threshold branch.** A second branch now cancels the rise. A 0.3/10 NMOS follower, biased from the cascode's diode stack, leaves about 0.27 V across 4.5 Mohm of rhigh, and that current falls by about 17% from -20 to 70 C. The Nagata sum is scaled down to about 38% of iref, so the two slopes cancel. At code 16 and 3.0 V the charging current now moves by 1.2% from -20 to 70 C at tt, 2.6% at ss and 3.1% at ff (schematic, ref_temp bench), and the supply change stays under 1% at every corner (ref_supply bench). The follower carries one threshold, so the current follows the MOS corner more than before. With the lock's corners, where the resistor corner acts the other way, it is 35.1, 37.9 and 41.8 nA at ss, tt and ff at 27 C (ref_temp), which the trim covers. The cascode bias now comes from replica cells at L = 10 um on the same taps, so the stack current is flat over supply.
+**Temperature, threshold branch.** A second branch now cancels the rise. A 0.3/10 NMOS follower, biased from the cascode's diode stack, leaves about 0.27 V across 4.5 Mohm of rhigh, and that current falls as temperature rises. The Nagata sum is scaled down to about 38% of iref, so the two slopes cancel. At code 16 and 3.0 V the charging current now moves by 1.2% from -20 to 70 C at tt, 2.6% at ss and 3.1% at ff (schematic, ref_temp bench), and the supply change stays under 1% at every corner (ref_supply bench). The follower carries one threshold, so the current follows the MOS corner more than before. With the lock's corners, where the resistor corner acts the other way, it is 35.1, 37.9 and 41.8 nA at ss, tt and ff at 27 C (ref_temp), which the trim covers. The cascode bias now comes from replica cells at L = 10 um on the same taps, so the stack current is flat over supply.
 
 **Output widths below 1.65 um.** Scaling the output widths to 0.9 to 2 um made the sum rise 3.9% over supply, through the narrow-width term of the threshold. Scaling through M1's width instead keeps the outputs at 1.65 um or more. Widening every device three times for matching moved the peaks and broke the supply flatness (3%), so the sizes stay as fitted.
 
