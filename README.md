@@ -38,6 +38,16 @@ All figures below come from the schematic with estimated wire loads, in ngspice 
 
 The supply current at tt splits into 0.377 uA from vdd and 0.010 uA from vddl. It leaves out the test-mode logic, which is not built yet.
 
+## Trim and test mode
+
+The diode side of the trim mirror holds U(k) = 51 + 2 (31 - k) units at code k, so the frequency is proportional to 1/U(k) and rises with the code. Mid trim is code 16, and the span from code 0 to code 31 is 113/51 = 2.216 in the ideal. A tester counts the 1 MHz tck over 1024 clk periods at code 16, and shuteye.trim predicts the code. The tester then counts at that code and at its neighbour across 32.768 kHz and keeps the closer one.
+
+The test-mode logic is not built yet. Its rules are fixed here so that the tester program and the logic agree:
+
+- Each rise of test_en starts exactly one count. The gate opens at the next rising clk edge and closes 1024 rising edges later, and the 16-bit count is shifted out MSB first on sdo with sdo_valid high.
+- The trim pins change only while test_en is low. After a change the tester waits 1 ms before it raises test_en again, so the oscillator has settled at the new code.
+- A count that saturates, or no gate within 65535 tck cycles, shifts out 65535. rst_n or test_en low clears both clock domains at once.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machine. `signoff run signoff/shuteye.toml` simulates every bench at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built, are listed in signoff/pending with their reasons, and CI prints that list.
