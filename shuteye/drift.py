@@ -21,12 +21,16 @@ JOBS = 3
 # measures its eight periods from 0.5 ms instead of the osc bench's 1.0 ms.
 OSC_WINDOW = (("td=1.0m", "td=0.5m"), ("tran 100n 1.5m", "tran 100n 1.0m"))
 
-# A run that stops on 'timestep too small' is repeated with another time grid.
-# The waveform is the same circuit's, so any attempt that finishes is valid.
+# A run that stops on a failed operating point or 'timestep too small' is
+# repeated with other Newton and time-step settings. Each attempt simulates
+# the same circuit, so any attempt that finishes is valid.
 RETRIES = (
     ("", ""),
+    (".option noopiter", ""),
+    (".option noopiter vntol=1e-7", ""),
     (".option vntol=1e-7", ""),
     ("", " 0 50n"),
+    (".option noopiter", " 0 50n"),
 )
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
