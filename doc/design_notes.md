@@ -40,7 +40,7 @@ Each failure met while building the circuit, with its cause and the fix. Figures
 
 **Operating point at -20 C.** With en low almost every node is set by leakage, and the operating point at ss, 2.2 V and -20 C failed all its stepping methods. More iterations for the operating point and its source stepping (itl1 and itl6 at 500) let dynamic gmin stepping finish.
 
-**Time step at a few sweep points.** One drift point (ff, 3.6 V, -20 C) still stopped with 'timestep too small' 32 us into the run. A smaller vntol or a 50 ns limit on the step both ran it. The drift bench repeats a run that stops this way with those settings in turn, and says so in its output.
+**Failed runs at a few sweep points.** Some drift points still stopped, either in the operating point (every node reads NaN after gmin and source stepping fail) or with 'timestep too small' soon after the start. The same decks with an ideal current in place of the Nagata reference run, so the trouble sits in the reference's nodes while it is disabled, but the device behind it is not found yet. Other Newton settings (noopiter, a smaller vntol) or a 50 ns limit on the step each ran the failed points. The drift bench repeats a failed run with those settings in turn and prints which run needed a retry.
 
 **Measurement window at ss.** The osc bench measured eight periods from 1.0 ms in a 1.35 ms run, which is too short at ss (20.6 kHz). The run is now 1.5 ms.
 
