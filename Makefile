@@ -33,8 +33,10 @@ nagata:
 	$(PYTHON) scripts/plot_nagata_cell.py build/nagata/spec/nagata_cell
 
 # transistor span from the whole oscillator at codes 0 and 31
+# The osc rows miss at these codes by design, so signoff's exit status is
+# ignored here, and span.py fails on a run that printed no frequency.
 span:
-	signoff sim $(CONFIG) osc --corner tt --at code=0,31 --out build/span
+	-signoff sim $(CONFIG) osc --corner tt --at code=0,31 --out build/span
 	$(PYTHON) scripts/span.py build/span/spec/values.csv
 
 comparator:
