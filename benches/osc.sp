@@ -10,9 +10,13 @@ vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* enable and trim pins through 10 kohm, 1 us edges
-ven en_src 0 pwl(0 0 5u 0 6u {vdd})
+* enable and trim pins through 10 kohm
+* en is high from the start, and the operating point is solved with the latch
+* and both capacitors held at 0 V. The disabled state leaves nodes that only
+* leakage defines, and its operating point often failed to converge.
+ven en_src 0 {vdd}
 ren en_src en 10k
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0
 vt0 t0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}

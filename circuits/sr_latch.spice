@@ -34,6 +34,11 @@ xrb_pe rstb en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xrb_nq rstb q rb_mid vss sg13_hv_nmos w=0.5u l=0.6u
 xrb_ne rb_mid en vss vss sg13_hv_nmos w=0.5u l=0.6u
 
+* inputs held high while disabled
+* With the bias off the comparator outputs float, so the latch defines them.
+xpu_s set_n en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xpu_r reset_n en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+
 * wire loads
 xw1 qb vss cparasitic c=2f
 xw2 rsta vss cparasitic c=10f
