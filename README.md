@@ -23,20 +23,24 @@ shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of 
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads, in ngspice with the kit's corner models. Nothing is extracted yet, and the Verilog-A model and the test-mode logic are not built. Each figure names the run that made it. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs) and ff (3.6 V, 70 C, bcs).
+All figures below come from the schematic with estimated wire loads, in ngspice with the kit's corner models. Nothing is extracted yet, and the Verilog-A model and the test-mode logic are not built. Each figure names the run that made it. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs) and ff (3.6 V, 70 C, bcs). The drift bench trims at 3.0 V and 27 C with each corner's process and then sweeps five temperatures and three supplies itself.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Frequency at code 16 (kHz) | 29.08 | 24.26 | 34.15 | 26.2 to 39.3 at tt | osc |
 | Duty cycle (%) | 50.02 | 50.01 | 50.04 | | osc |
-| Total supply current (uA) | 0.386 | 0.292 | 0.596 | 1.5 at tt (stretch 0.8) | osc |
+| Total supply current (uA) | 0.384 | 0.292 | 0.597 | 1.5 at tt (stretch 0.8) | osc |
+| Trim code kept by the procedure | 21 | 26 | 13 | | drift |
+| Error after trim at 3.0 V, 27 C (%) | 1.23 | 0.63 | 0.49 | 2 | drift |
+| Drift after trim, -20 to 70 C, 2.2 to 3.6 V (%) | 2.01 | 1.66 | 3.51 | 4 (stretch 2) | drift |
 | Reference change, 2.2 to 3.6 V (%) | 0.74 | 0.47 | 0.92 | 2 | ref_supply |
-| Same, worst of 8 mismatch samples (%) | 1.59 | | | 2 | ref_supply, samples 8 |
-| Period error 1 ms after enable (%) | | | | 2 | settle |
+| Same, worst of 8 mismatch samples (%) | 1.59 | | | 2 | ref_supply, 8 samples |
+| Charging current change, -20 to 70 C at 3.0 V (%) | 1.23 | 2.61 | 3.08 | | ref_temp |
+| Period error 1 ms after enable (%) | 0.0007 | < 1e-6 | < 1e-6 | 2 | settle |
 | Comparator delay at 2.2 / 3.6 V (us) | 0.868 / 0.907 | | | | comparator |
-| Frequency at codes 0 / 31 (kHz) | | | | | make span |
+| Frequency at codes 0 / 31 (kHz), span | 20.85 / 46.15, 2.213 | | | span 2.2 (model row) | make span |
 
-The supply current at tt splits into 0.377 uA from vdd and 0.010 uA from vddl. It leaves out the test-mode logic, which is not built yet.
+The supply current at tt splits into 0.376 uA from vdd and 0.009 uA from vddl. It leaves out the test-mode logic, which is not built yet.
 
 ## Trim and test mode
 
