@@ -63,7 +63,7 @@ make sim CORNER=tt TEMP=27 VDD=3.0   # whole oscillator: frequency, duty cycle, 
 .ci/run                              # installs what the tests need, then runs make test
 ```
 
-`make test` runs the Python tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending. Other targets are `make nagata` (the one-cell study of doc/nagata_cell.md), `make span` (the whole oscillator at codes 0 and 31) and `make comparator`.
+`make test` runs the Python tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending. Other targets are `make nagata` (the study of one Nagata cell, which has its own page in doc), `make span` (the whole oscillator at codes 0 and 31) and `make comparator`.
 
 `python -m shuteye.trim --count 31250 --periods 1024 --fref 1e6 --code 16` turns a tester count into a trim code.
 
