@@ -146,10 +146,10 @@ def procedure(run):
     except trim.TrimError as error:
         # out of range: carry on at the nearest code so that the row shows the miss
         print(f"note: {error}", file=sys.stderr)
-        code = min(trim.CODES, key=lambda k: abs(
-            trim.predicted_frequency(measured, trim.MID_CODE, k) / trim.TARGET_HZ - 1))
+        code = trim.nearest(measured, trim.MID_CODE)
     results = {trim.MID_CODE: first}
-    results.setdefault(code, run(code) if code != trim.MID_CODE else first)
+    if code not in results:
+        results[code] = run(code)
     other = trim.neighbour(results[code], code)
     if other is not None and other not in results:
         results[other] = run(other)

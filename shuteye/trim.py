@@ -94,10 +94,17 @@ def predicted_frequency(frequency_hz, code, new_code):
     return frequency_hz * units(code) / units(new_code)
 
 
+def nearest(frequency_hz, code=MID_CODE):
+    """The code whose predicted frequency lies closest to the target, in or out of range."""
+    frequency_hz = _positive("frequency", frequency_hz)
+    code = _code(code)
+    return min(CODES, key=lambda k: _error(predicted_frequency(frequency_hz, code, k)))
+
+
 def predict(frequency_hz, code=MID_CODE):
     frequency_hz = _positive("frequency", frequency_hz)
     code = _code(code)
-    best = min(CODES, key=lambda k: _error(predicted_frequency(frequency_hz, code, k)))
+    best = nearest(frequency_hz, code)
     error = _error(predicted_frequency(frequency_hz, code, best))
     if error > MAX_ERROR:
         raise TrimError(

@@ -254,3 +254,11 @@ def test_cli_bad_input(args):
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
     assert "Traceback" not in result.stderr
+
+
+def test_nearest_gives_the_best_code_even_out_of_range():
+    # far too slow for the range: the fastest code is still the nearest
+    assert trim.nearest(10000.0, 16) == 31
+    assert trim.nearest(32768.0, 16) == 16
+    with pytest.raises(trim.TrimError):
+        trim.predict(10000.0, 16)
