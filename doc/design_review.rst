@@ -46,7 +46,7 @@ The plan was reviewed twice before transistor work, by reading the specification
      - Delay that does not scale with Ich compresses the span, and a one-shot code prediction can land 2% off while its neighbour would pass.
      - Breaks trim_reach
      - A clamp on the comparator's first stage leaves about 20 ns of fixed delay. The trim procedure counts again at the predicted code and its neighbour across the target and keeps the closer.
-     - make span at tt (span 2.213, fixed delay 0.10 unit). The drift bench runs the procedure. tests/test_trim.py.
+     - make span at tt on the schematic (span 2.213, fixed delay 0.10 unit). The drift bench runs the procedure. tests/test_trim.py.
    * - 8
      - A stopped or slow oscillator, or en dropped mid-count, leaves sdo_valid low and the tester waiting. An abort mid-shift leaves a stale count.
      - Breaks the test mode
@@ -79,7 +79,7 @@ Second review
      - A model delay scaled as td(16) U(k)/81 makes the model's span 2.216 whatever the transistors do, so trim_span would pass by construction.
      - Breaks trim_span unseen
      - The scaled-delay option is dropped. The model takes its full delay, latch and reset included, from block runs at codes 0, 16 and 31, and the agree bench must also hold the transistor span to 2.2.
-     - make span prints the transistor span today. The model and agree benches are a later step, listed in signoff/pending.
+     - make span prints the transistor span today (schematic). The model and agree benches are a later step, listed in signoff/pending.
    * - 3
      - Repeated counts while test_en stays high are undefined, and a tester that changes the trim pins mid-gate reads a mix of two codes and keeps the wrong one.
      - Breaks trim_reach on the tester

@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while building the circuit, with its cause and the fix. Figures are from the schematic.
+Each failure met while building the circuit, with its cause and the fix. Every figure is from the schematic. A figure that names a bench comes from that testbench in benches/. The others come from block testbenches that were run while designing and are not kept in the repository.
 
 ## Nagata reference
 
