@@ -3,7 +3,7 @@ shuteye-clock comparator delay on the real ramp
 * supply, core at mid trim
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-xcore vdd vss vdd vss vss vss vss vdd vbp vbc icha ichb shuteye_core
+xcore vdd vss vdd vss vss vss vss vdd vbp vbc vbcm icha ichb shuteye_core
 
 * reference, 0.6 V through 100 kohm
 vref vref_src vss 0.6
@@ -24,7 +24,7 @@ xcapa icha release vss timing_cap
 xcapb ichb rstb vss timing_cap
 
 * comparator under test, loaded by the latch
-xcmp vdd vss vbp vbc vref icha set_n comparator
+xcmp vdd vss vbp vbc vbcm vref icha set_n comparator
 xw2 set_n vss cparasitic c=5f
 vreset reset_level vss {vdd}
 rreset reset_level reset_n 100k

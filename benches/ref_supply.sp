@@ -6,18 +6,18 @@ shuteye-clock reference current against supply
 vdd vdd 0 {vdd}
 ren16 vdd en16 10k
 rt16 vdd t16 10k
-x16 vdd 0 en16 0 0 0 0 t16 vbp16 vbc16 icha16 ichb16 shuteye_core
+x16 vdd 0 en16 0 0 0 0 t16 vbp16 vbc16 vbcm16 icha16 ichb16 shuteye_core
 vha16 icha16 0 0.3
 vhb16 ichb16 0 0.3
 
 ren0 vdd en0 10k
-x0 vdd 0 en0 0 0 0 0 0 vbp0 vbc0 icha0 ichb0 shuteye_core
+x0 vdd 0 en0 0 0 0 0 0 vbp0 vbc0 vbcm0 icha0 ichb0 shuteye_core
 vha0 icha0 0 0.3
 vhb0 ichb0 0 0.3
 
 ren31 vdd en31 10k
 rt31 vdd t31 10k
-x31 vdd 0 en31 t31 t31 t31 t31 t31 vbp31 vbc31 icha31 ichb31 shuteye_core
+x31 vdd 0 en31 t31 t31 t31 t31 t31 vbp31 vbc31 vbcm31 icha31 ichb31 shuteye_core
 vha31 icha31 0 0.3
 vhb31 ichb31 0 0.3
 

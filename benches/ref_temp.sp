@@ -5,7 +5,7 @@ shuteye-clock charging current against temperature
 vdd vdd 0 {vdd}
 ren vdd en 10k
 rt4 vdd t4 10k
-xcore vdd 0 en 0 0 0 0 t4 vbp vbc icha ichb shuteye_core
+xcore vdd 0 en 0 0 0 0 t4 vbp vbc vbcm icha ichb shuteye_core
 vha icha 0 0.3
 vhb ichb 0 0.3
 

@@ -1,6 +1,6 @@
 * comparator: PMOS-input two-stage, out falls when inn rises past inp
 
-.subckt comparator vdd vss vbp vbc inp inn out
+.subckt comparator vdd vss vbp vbc vbcm inp inn out
 
 * tail, 38 mirror units
 xtail_main tail_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38

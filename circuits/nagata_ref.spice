@@ -1,4 +1,4 @@
-* nagata_ref: summed Nagata reference with a threshold branch, sinks about 80 nA into iref
+* nagata_ref: summed Nagata reference with a VEB branch, sinks about 90 nA into iref
 
 .subckt nagata_ref vdd vss en iref
 
@@ -13,58 +13,57 @@ xoff nin enb vss vss sg13_hv_nmos w=0.5u l=0.6u
 xrin top nin vss rhigh w=0.5u l=8400u
 
 * input device
-* 7 um wide so that outputs of 1.65 um and more give about 30 nA. Narrower
-* outputs shift their weights through the narrow-width threshold term.
-xm1 bottom nin vss vss sg13_hv_nmos w=7u l=1.5u
+* 14/3 um for matching, since its threshold moves every cell of the sum.
+xm1 bottom nin vss vss sg13_hv_nmos w=14u l=3u
 
 * ladder, 1.6 Mohm of rppd in all
 * Tap positions and output widths were fitted together for a flat sum from
-* 2.2 to 3.6 V at tt, ss and ff. Change them only as a set.
-* The ladder is rppd because the sum follows n VT over the ladder resistance,
-* and rhigh's falling resistance would double the rise with temperature.
-xr1 nin tap1 vss rppd w=0.5u l=344u
-xr2 tap1 tap2 vss rppd w=0.5u l=445u
-xr3 tap2 tap3 vss rppd w=0.5u l=1152u
-xr4 tap3 bottom vss rppd w=0.5u l=1197u
+* 2.2 to 3.6 V at every corner, each at its own temperature. Change them only
+* as a set. The ladder is rppd because the sum follows n VT over the ladder
+* resistance, and rhigh's falling resistance would double its temperature rise.
+xr1 nin tap1 vss rppd w=0.5u l=338u
+xr2 tap1 tap2 vss rppd w=0.5u l=458u
+xr3 tap2 tap3 vss rppd w=0.5u l=1223u
+xr4 tap3 bottom vss rppd w=0.5u l=1233u
 
 * output cells, same length as M1 so the corners do not move their weights
-* This sum rises with temperature (about +38% from -20 to 70 C) and carries
-* 38% of iref at 27 C.
-xout1 sum tap1 vss vss sg13_hv_nmos w=1.65u l=1.5u
-xout2 sum tap2 vss vss sg13_hv_nmos w=1.9u l=1.5u
-xout3 sum tap3 vss vss sg13_hv_nmos w=3.2u l=1.5u
-xout4 sum bottom vss vss sg13_hv_nmos w=3.8u l=1.5u
-xout5 sum bottom vss vss sg13_hv_nmos w=3.8u l=1.5u
+* The sum rises about 32% from -20 to 70 C and carries about 57% of iref.
+xout1 sum tap1 vss vss sg13_hv_nmos w=6.4u l=3u
+xout2 sum tap2 vss vss sg13_hv_nmos w=7u l=3u
+xout3 sum tap3 vss vss sg13_hv_nmos w=11.1u l=3u
+xout4 sum bottom vss vss sg13_hv_nmos w=13.9u l=3u
+xout5 sum bottom vss vss sg13_hv_nmos w=13.9u l=3u
 
-* cascode, holds sum near 0.45 V
+* cascode, holds sum near 0.5 V
 xcas iref stack2 sum vss sg13_hv_nmos w=4u l=1u
 
 * replica cells, about 6 nA
 * A scaled copy of the sum on the same taps, so the stack current is flat
-* over supply. L = 10 um keeps the drain effect small at vdd - 0.7 V,
-* and the widths are about three times the output share for that length.
+* over supply. L = 10 um keeps the drain effect small at vdd - 0.7 V.
 xrep1 bias tap1 vss vss sg13_hv_nmos w=0.85u l=10u
 xrep2 bias tap2 vss vss sg13_hv_nmos w=1u l=10u
 xrep3 bias tap3 vss vss sg13_hv_nmos w=1.65u l=10u
 xrep4 bias bottom vss vss sg13_hv_nmos w=2u l=10u
 xrep5 bias bottom vss vss sg13_hv_nmos w=2u l=10u
 
-* bias mirror and diode stack
-* stack2 is two gate-source drops (about 1.1 V at 27 C). It biases the
-* cascode and the threshold branch.
+* bias mirror and stack
+* stack2 is one VEB and one gate-source drop (about 1.1 V at 27 C). It biases
+* the cascode and the follower.
 xbias_d bias bias vdd vdd sg13_hv_pmos w=0.5u l=10u
 xbias_m stack2 bias vdd vdd sg13_hv_pmos w=0.5u l=10u
-xstack2 stack2 stack2 stack1 vss sg13_hv_nmos w=1u l=2u
-xstack1 stack1 stack1 vss vss sg13_hv_nmos w=1u l=2u
+xstack2 stack2 stack2 stack1 vss sg13_hv_nmos w=4u l=10u
+xpnp vss vss stack1 pnpMPA a=2p p=6u
 
-* threshold branch, about 49 nA
-* The follower leaves two diode drops less its own Vgs (about 0.27 V)
-* across its rhigh source resistor. That current falls by about 17% from -20 to 70 C and cancels the
-* rise of the Nagata sum. Its weight against the sum sets the temperature
-* slope, so trim both together. The follower drain sits on iref, since the
-* 4.5 Mohm degeneration makes it a cascode of its own.
-xfol iref stack2 source vss sg13_hv_nmos w=0.3u l=10u
-xrc source vss vss rhigh w=0.5u l=1650u
+* VEB branch, about 40 nA
+* The follower runs at about 25 times the current density of the stack
+* diode, so its source sits near VEB less a few VT and no threshold is left in
+* the drop (about 0.5 V). The drop falls with temperature, and over rppd the
+* branch falls about 45% from -20 to 70 C, which cancels the rise of the sum.
+* The resistor is rppd like the ladder, so both parts follow the same resistor
+* corner and the balance holds at every corner. Its length against the output
+* widths sets the temperature slope, so trim both together.
+xfol iref stack2 source vss sg13_hv_nmos w=1u l=10u
+xrb source vss vss rppd w=0.5u l=22000u
 
 * wire loads
 xw1 nin vss cparasitic c=5f
@@ -75,5 +74,6 @@ xw5 bias vdd cparasitic c=2f
 xw6 top vss cparasitic c=5f
 xw7 tap2 vss cparasitic c=3f
 xw8 tap3 vss cparasitic c=3f
-xw9 source vss cparasitic c=3f
+xw9 source vss cparasitic c=10f
+xw10 stack1 vss cparasitic c=2f
 .ends nagata_ref

@@ -1,15 +1,15 @@
 * shuteye_osc: the whole oscillator, included by the testbenches
 
 .subckt shuteye_osc vdd vddl vss en trim0 trim1 trim2 trim3 trim4 vref clk
-xcore vdd vss en trim0 trim1 trim2 trim3 trim4 vbp vbc icha ichb shuteye_core
+xcore vdd vss en trim0 trim1 trim2 trim3 trim4 vbp vbc vbcm icha ichb shuteye_core
 
 * timing capacitors
 xcapa icha rsta vss timing_cap
 xcapb ichb rstb vss timing_cap
 
 * comparators, ramp on the inverting input
-xcmpa vdd vss vbp vbc vref icha set_n comparator
-xcmpb vdd vss vbp vbc vref ichb reset_n comparator
+xcmpa vdd vss vbp vbc vbcm vref icha set_n comparator
+xcmpb vdd vss vbp vbc vbcm vref ichb reset_n comparator
 
 xlatch vdd vss en set_n reset_n q rsta rstb sr_latch
 xshift vdd vddl vss q clk level_shifter

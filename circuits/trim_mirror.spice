@@ -3,7 +3,7 @@
 * A group is one kit device with m set to its unit count. Its cascode gate is
 * pulled to vdd to switch it off, so no switch sits in the current path.
 
-.subckt trim_mirror vdd vss en trim0 trim1 trim2 trim3 trim4 vbp vbc icha ichb
+.subckt trim_mirror vdd vss en trim0 trim1 trim2 trim3 trim4 vbp vbc vbcm icha ichb
 
 * diode side, base of 51 units
 * The reference current enters vbp, which is both the cascode drains of the
@@ -51,6 +51,11 @@ xpd vbc vbc vdd vdd sg13_hv_pmos w=0.5u l=10u m=1
 * lines are driven from nA-level diodes, so each gets 0.5 pF to vdd.
 xdp vdd vbp cap_cmim w=18.3u l=18.3u
 xdc vdd vbc cap_cmim w=18.3u l=18.3u
+
+* MSB bias line, at vbc while trim4 is high and at vdd while it is low
+xmsb_p trim4b trim4 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xmsb_n trim4b trim4 vss vss sg13_hv_nmos w=0.5u l=0.6u
+xsm trim4b vbcm vbc vdd vss trim_switch
 
 * disable: gates to vdd
 xpe vbp en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
