@@ -41,3 +41,15 @@ span:
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt --out build/comparator
+
+# drawn layouts, from layout/core.py on the kit's PCells
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout lub
+
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=build/layout
+
+# LU.b as the rule reads, which the kit's deck checks only in part
+lub:
+	$(PYTHON) layout/latchup.py build/layout/shuteye_core.gds shuteye_core
