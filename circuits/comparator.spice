@@ -2,9 +2,15 @@
 
 .subckt comparator vdd vss vbp vbc vbcm inp inn out
 
-* tail, 38 mirror units
-xtail_main tail_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
-xtail_casc tail vbc tail_mid vdd sg13_hv_pmos w=0.5u l=1u m=38
+* tail, 25 mirror units plus 13 on vbcm
+* Bias units are the mirror's 1/10 under a 1/2 cascode. The tail, the floor
+* branch and the second-stage load split across the MSB about as a charging
+* output does (38/25 and 4/3 against 43/28), so the delay keeps scaling with
+* 1/Ich on both sides of code 16. Whole units allow no closer split.
+xtail_main tail_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u m=25
+xtail_casc tail vbc tail_mid vdd sg13_hv_pmos w=1u l=2u m=25
+xtail_msb_main tail_msb_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u m=13
+xtail_msb_casc tail vbcm tail_msb_mid vdd sg13_hv_pmos w=1u l=2u m=13
 
 * input pair in its own well
 xpair_p stage1 inp tail tail sg13_hv_pmos w=30u l=1.2u ng=6
@@ -20,10 +26,12 @@ xload_o stage1 mirror vss vss sg13_hv_nmos w=10u l=4u
 * follow the bias current, so the swing left at a crossing stays the same and
 * the delay keeps scaling with 1/Ich. The clamp current is taken from the tail
 * and has died out by the crossing, so it moves neither the offset nor the
-* supply current. Only the four-unit bias branch is extra.
+* supply current. Only the four-unit bias branch (three and one on vbcm) is extra.
 xclamp tail floor stage1 vss sg13_hv_nmos w=0.5u l=1u
-xfloor_main floor_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=4
-xfloor_casc floor vbc floor_mid vdd sg13_hv_pmos w=0.5u l=1u m=4
+xfloor_main floor_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u m=3
+xfloor_casc floor vbc floor_mid vdd sg13_hv_pmos w=1u l=2u m=3
+xfloor_msb_main floor_msb_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xfloor_msb_casc floor vbcm floor_msb_mid vdd sg13_hv_pmos w=1u l=2u
 xfloor_top floor floor floor_low vss sg13_hv_nmos w=4u l=1u
 xfloor_bottom floor_low floor_low vss vss sg13_hv_nmos w=3u l=0.45u
 
@@ -32,8 +40,10 @@ xfloor_bottom floor_low floor_low vss vss sg13_hv_nmos w=3u l=0.45u
 * the falling edge and leave the latch inputs near mid-supply for longer.
 xgain gain_drain stage1 vss vss sg13_hv_nmos w=3u l=0.45u
 xgain_casc out floor gain_drain vss sg13_hv_nmos w=3u l=0.45u
-xout_main out_mid vbp vdd vdd sg13_hv_pmos w=0.5u l=5u m=38
-xout_casc out vbc out_mid vdd sg13_hv_pmos w=0.5u l=1u m=38
+xout_main out_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u m=25
+xout_casc out vbc out_mid vdd sg13_hv_pmos w=1u l=2u m=25
+xout_msb_main out_msb_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u m=13
+xout_msb_casc out vbcm out_msb_mid vdd sg13_hv_pmos w=1u l=2u m=13
 
 * wire loads
 xw1 tail vss cparasitic c=3f

@@ -29,20 +29,37 @@ def figure(path, name):
 
 
 def span_report(low_khz, high_khz):
-    """Span, its ideal value and the delay that does not scale, in U(k) units."""
+    """Span, its ideal value and the delay that does not scale, in units of the law."""
     if not (low_khz > 0 and high_khz > 0):
         raise ValueError("frequencies must be positive")
     if high_khz <= low_khz:
         raise ValueError("code 31 must run faster than code 0")
-    low_units = trim.units(LOW_CODE)
-    high_units = trim.units(HIGH_CODE)
+    low_period = 1 / trim.gain(LOW_CODE)
+    high_period = 1 / trim.gain(HIGH_CODE)
+    mid_period = 1 / trim.gain(trim.MID_CODE)
     span = high_khz / low_khz
-    # T(k) = a (U(k) + d): solve for d, the fixed part in units of U
-    fixed_units = (low_units - span * high_units) / (span - 1)
+
+    # T(k) = a (U(k)/N(k) + d): solve for d, the fixed part in units of U/N
+    fixed_units = (low_period - span * high_period) / (span - 1)
     return [
         ("freq_code0_khz", low_khz),
         ("freq_code31_khz", high_khz),
         ("span", span),
-        ("span_ideal", low_units / high_units),
+        ("span_ideal", low_period / high_period),
         ("fixed_delay_units", fixed_units),
+        ("fixed_delay_mid_pct", 100 * fixed_units / (mid_period + fixed_units)),
+    ]
+
+
+def msb_step(below_khz, above_khz):
+    """Step from code 15 to 16 relative to the lower of the two, and its ideal value, in %."""
+    if not (below_khz > 0 and above_khz > 0):
+        raise ValueError("frequencies must be positive")
+    step = 100 * (above_khz - below_khz) / min(below_khz, above_khz)
+    ideal = 100 * (trim.gain(trim.MSB_CODE) / trim.gain(trim.MSB_CODE - 1) - 1)
+    return [
+        ("freq_code15_khz", below_khz),
+        ("freq_code16_khz", above_khz),
+        ("step_msb_pct", step),
+        ("step_msb_ideal_pct", ideal),
     ]

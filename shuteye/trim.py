@@ -9,8 +9,11 @@ import sys
 TARGET_HZ = 32768.0
 CODES = range(32)
 MID_CODE = 16
-BASE_UNITS = 51
+MSB_CODE = 16
+BASE_UNITS = 59
 LSB_UNITS = 2
+LOW_OUTPUT_UNITS = 28
+HIGH_OUTPUT_UNITS = 43
 SATURATED_COUNT = 65535
 MAX_ERROR = 0.02
 
@@ -78,8 +81,19 @@ def _error(frequency_hz):
 
 # Trim law
 
-def units(code):
-    return BASE_UNITS + LSB_UNITS * (CODES[-1] - _code(code))
+# trim0..trim3 take groups off the diode side, trim4 adds units to each output.
+def diode_units(code):
+    low_bits = _code(code) % MSB_CODE
+    return BASE_UNITS + LSB_UNITS * (MSB_CODE - 1 - low_bits)
+
+
+def output_units(code):
+    return HIGH_OUTPUT_UNITS if _code(code) >= MSB_CODE else LOW_OUTPUT_UNITS
+
+
+def gain(code):
+    """Charging current over the reference current; the frequency follows it."""
+    return output_units(code) / diode_units(code)
 
 
 def frequency(count, periods, fref):
@@ -91,7 +105,7 @@ def frequency(count, periods, fref):
 
 def predicted_frequency(frequency_hz, code, new_code):
     frequency_hz = _positive("frequency", frequency_hz)
-    return frequency_hz * units(code) / units(new_code)
+    return frequency_hz * gain(new_code) / gain(code)
 
 
 def nearest(frequency_hz, code=MID_CODE):
@@ -134,6 +148,29 @@ def closer(measurements):
     return best[0]
 
 
+def kept(first, later):
+    """The code the procedure keeps.
+
+    first is the (code, frequency) of the opening count. later holds the counts
+    at the code it predicts and at that code's neighbour, in either order.
+    """
+    first_code, first_hz = first
+    predicted = predict(first_hz, first_code)
+    later = [(_code(code), _positive("frequency", frequency_hz)) for code, frequency_hz in later]
+    at_predicted = [frequency_hz for code, frequency_hz in later if code == predicted]
+    if len(at_predicted) != 1:
+        raise TrimError(f"the count at code {first_code} predicts code {predicted}, "
+                        f"so exactly one later count must be at code {predicted}")
+    other = neighbour(at_predicted[0], predicted)
+    expected = [predicted] if other is None else sorted((predicted, other))
+    codes = sorted(code for code, _ in later)
+    if codes != expected:
+        wanted = " and ".join(str(code) for code in expected)
+        taken = ", ".join(str(code) for code in codes)
+        raise TrimError(f"later counts must be at codes {wanted}, not {taken}")
+    return closer(later)
+
+
 def count_for(frequency_hz, periods, fref):
     frequency_hz = _positive("frequency", frequency_hz)
     periods = _positive("periods", periods)
@@ -156,25 +193,45 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = _Parser(prog="shuteye.trim", description="Turn a test-mode count into a trim code.")
-    parser.add_argument("--count", required=True, help="tester clock edges counted over the gate")
+    parser = _Parser(prog="shuteye.trim", description="Turn test-mode counts into a trim code.")
+    parser.add_argument("--count", action="append", required=True,
+                        help="tester clock edges counted over the gate; give it again for the "
+                             "counts at the predicted code and at its neighbour")
     parser.add_argument("--periods", required=True, help="oscillator periods in the gate (1024)")
     parser.add_argument("--fref", required=True, help="tester clock frequency in Hz (1e6)")
-    parser.add_argument("--code", default=str(MID_CODE), help="trim code during the count")
+    parser.add_argument("--code", action="append",
+                        help=f"trim code during each count, in the order of the counts "
+                             f"(default {MID_CODE} for a single count)")
     args = parser.parse_args(argv)
 
     try:
-        if not _INTEGER.fullmatch(args.code.strip()):
-            raise TrimError(f"trim code {args.code!r} is not an integer")
-        code = _code(int(args.code))
-        measured = frequency(args.count, args.periods, args.fref)
-        best = predict(measured, code)
+        texts = args.code
+        if texts is None and len(args.count) == 1:
+            texts = [str(MID_CODE)]
+        if texts is None or len(texts) != len(args.count):
+            raise TrimError("give one --code for each --count")
+        if len(args.count) > 3:
+            raise TrimError("the procedure takes at most three counts")
+        codes = []
+        for text in texts:
+            if not _INTEGER.fullmatch(text.strip()):
+                raise TrimError(f"trim code {text!r} is not an integer")
+            codes.append(_code(int(text)))
+        measured = [frequency(count, args.periods, args.fref) for count in args.count]
+
+        if len(measured) == 1:
+            best = predict(measured[0], codes[0])
+            result = ("predicted_hz", predicted_frequency(measured[0], codes[0], best))
+        else:
+            later = list(zip(codes[1:], measured[1:]))
+            best = kept((codes[0], measured[0]), later)
+            result = ("measured_hz", dict(later)[best])
     except TrimError as error:
         print(f"shuteye.trim: {error}", file=sys.stderr)
         return 1
 
     print(f"code = {best}")
-    print(f"predicted_hz = {predicted_frequency(measured, code, best):.1f}")
+    print(f"{result[0]} = {result[1]:.1f}")
     return 0
 
 

@@ -21,8 +21,21 @@ def run_cli(*args):
 # Trim law
 
 def test_units_at_end_and_mid_codes():
-    assert [trim.units(code) for code in (0, 16, 31)] == [113, 81, 51]
-    assert trim.units(30) - trim.units(31) == 2
+    assert [trim.diode_units(code) for code in (0, 15, 16, 31)] == [89, 59, 89, 59]
+    assert [trim.output_units(code) for code in (0, 15, 16, 31)] == [28, 28, 43, 43]
+    assert trim.diode_units(30) - trim.diode_units(31) == 2
+    assert trim.gain(16) == pytest.approx(43 / 89)
+
+
+def test_steps_and_span():
+    steps = [trim.gain(code + 1) / trim.gain(code) - 1 for code in range(31)]
+    assert min(steps) > 0
+    assert max(steps) == pytest.approx(2 / 59)
+    # crossing the MSB stays below the top step of a half
+    assert steps[15] == pytest.approx(43 * 59 / (28 * 89) - 1)
+    assert steps[15] < steps[14]
+    assert trim.gain(31) / trim.gain(0) == pytest.approx(43 * 89 / (28 * 59))
+    assert trim.gain(31) / trim.gain(0) > 2.3
 
 
 def test_frequency_from_count():
@@ -37,26 +50,33 @@ def test_nominal_count_keeps_mid_code():
 
 
 def test_slow_part_at_mid_code():
-    # 29.6 kHz needs U = 81 * 29600 / 32768 = 73.2 units, and U(20) = 73
+    # 29.6 kHz needs 43/U with U = 89 * 29600 / 32768 = 80.4 units, and U(20) = 81
     count = trim.count_for(29600.0, 1024, 1e6)
     assert count == 34594
     assert trim.predict(trim.frequency(count, 1024, 1e6), 16) == 20
 
 
 def test_prediction_from_another_code():
-    # the same part counted at code 20 stays there, and at code 0 it is 81/113 as fast
-    assert trim.predict(29600.0 * 81 / 73, 20) == 20
-    assert trim.predict(29600.0 * 81 / 113, 0) == 20
+    # the same part counted at code 20 stays there, and at code 0 it is 28/43 as fast
+    assert trim.predict(29600.0 * 89 / 81, 20) == 20
+    assert trim.predict(29600.0 * 28 / 43, 0) == 20
 
 
 def test_reach_at_both_ends():
-    assert trim.predict(32768.0 * 51 / 81, 16) == 31
-    assert trim.predict(32768.0 * 113 / 81, 16) == 0
-    assert trim.predict(32768.0 * 51 / 81 * 0.981, 16) == 31
+    # from code 16, 59/89 as slow at most and 43/28 as fast
+    assert trim.predict(32768.0 * 59 / 89, 16) == 31
+    assert trim.predict(32768.0 * 43 / 28, 16) == 0
+    assert trim.predict(32768.0 * 59 / 89 * 0.981, 16) == 31
     with pytest.raises(TrimError, match="outside the trim range"):
-        trim.predict(32768.0 * 51 / 81 * 0.979, 16)
+        trim.predict(32768.0 * 59 / 89 * 0.979, 16)
     with pytest.raises(TrimError, match="outside the trim range"):
-        trim.predict(32768.0 * 113 / 81 * 1.021, 16)
+        trim.predict(32768.0 * 43 / 28 * 1.021, 16)
+
+
+def test_msb_crossing_from_both_sides():
+    # 1.5% too fast at code 16 needs a gain of 0.4760, nearest U(15) = 59 on 28 units
+    assert trim.predict(32768.0 * 1.015, 16) == 15
+    assert trim.predict(32768.0 / 1.015, 15) == 16
 
 
 # Argument order
@@ -124,8 +144,9 @@ def test_bad_periods_or_fref(periods, fref):
 def test_bad_code(code):
     with pytest.raises(TrimError, match="trim code"):
         trim.predict(32768.0, code)
-    with pytest.raises(TrimError, match="trim code"):
-        trim.units(code)
+    for law in (trim.diode_units, trim.output_units, trim.gain):
+        with pytest.raises(TrimError, match="trim code"):
+            law(code)
 
 
 def test_trim_error_is_value_error():
@@ -166,6 +187,49 @@ def test_closer_rejects_bad_input():
         trim.closer([(16, 0.0)])
 
 
+# Kept code
+
+SLOW_PART = (16, 1e6 * 1024 / 34594)
+
+
+@pytest.mark.parametrize("later, code", [
+    ([(20, 32500.0), (21, 33300.0)], 20),
+    ([(21, 33300.0), (20, 32500.0)], 20),
+    ([(20, 32000.0), (21, 32900.0)], 21),
+    ([(21, 32900.0), (20, 32000.0)], 21),
+])
+def test_kept_in_both_orders(later, code):
+    assert trim.predict(SLOW_PART[1], 16) == 20
+    assert trim.kept(SLOW_PART, later) == code
+
+
+def test_kept_at_the_end_of_the_range():
+    # slow at code 31 as well, so code 31 has no neighbour to count
+    first = (16, 32768.0 * 59 / 89 * 0.99)
+    assert trim.kept(first, [(31, 32500.0)]) == 31
+    with pytest.raises(TrimError, match="codes 31, not 30, 31"):
+        trim.kept(first, [(31, 32500.0), (30, 33500.0)])
+
+
+@pytest.mark.parametrize("later, message", [
+    ([(19, 33300.0), (20, 32500.0)], "codes 20 and 21, not 19, 20"),
+    ([(20, 32500.0)], "codes 20 and 21, not 20"),
+    ([(21, 33300.0), (22, 34000.0)], "one later count must be at code 20"),
+    ([(20, 32500.0), (20, 32500.0)], "one later count must be at code 20"),
+    ([], "one later count must be at code 20"),
+    ([(20, 0.0), (21, 33300.0)], "frequency"),
+    ([(20, 32500.0), (32, 33300.0)], "trim code"),
+])
+def test_kept_rejects_counts_at_other_codes(later, message):
+    with pytest.raises(TrimError, match=message):
+        trim.kept(SLOW_PART, later)
+
+
+def test_kept_rejects_a_part_out_of_range():
+    with pytest.raises(TrimError, match="outside the trim range"):
+        trim.kept((16, 10000.0), [(31, 15000.0)])
+
+
 # Tester count
 
 def test_count_for_floors_and_saturates():
@@ -190,8 +254,9 @@ def test_procedure_finds_best_code_with_fixed_delay():
     # Parts whose half period has a delay that does not scale with the charging current
     rng = np.random.default_rng(7)
     checked = 0
-    for scale, delay in zip(rng.uniform(0.73, 1.48, 200), rng.uniform(0.0, 0.02, 200)):
-        period = {code: (trim.units(code) / 81 + delay) / (29600.0 * scale * (1 + delay)) for code in trim.CODES}
+    for scale, delay in zip(rng.uniform(0.72, 1.74, 200), rng.uniform(0.0, 0.02, 200)):
+        period = {code: (trim.gain(16) / trim.gain(code) + delay) / (29600.0 * scale * (1 + delay))
+                  for code in trim.CODES}
 
         measured = {}
         for code in trim.CODES:
@@ -211,6 +276,7 @@ def test_procedure_finds_best_code_with_fixed_delay():
             candidates.append((other, measured[other]))
         checked += 1
         assert trim.closer(candidates) == best
+        assert trim.kept((16, measured[16]), candidates[::-1]) == best
     assert checked > 150
 
 
@@ -232,8 +298,39 @@ def test_cli_code_taken_elsewhere():
 
 
 @pytest.mark.parametrize(
+    "later, code",
+    [
+        (["--count", "31300", "--code", "20", "--count", "30500", "--code", "21"], 20),
+        (["--count", "30500", "--code", "21", "--count", "31300", "--code", "20"], 20),
+        (["--count", "31500", "--code", "20", "--count", "31150", "--code", "21"], 21),
+        (["--count", "31150", "--code", "21", "--count", "31500", "--code", "20"], 21),
+    ],
+)
+def test_cli_keeps_the_closer_of_two_later_counts(later, code):
+    result = run_cli("--count", "34594", "--code", "16", *later, "--periods", "1024", "--fref", "1e6")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert lines[0] == f"code = {code}"
+    assert lines[1].startswith("measured_hz = ")
+    assert result.stderr == ""
+
+
+FIRST = ["--count", "34594", "--code", "16", "--periods", "1024", "--fref", "1e6"]
+
+
+@pytest.mark.parametrize(
     "args",
     [
+        FIRST + ["--count", "", "--code", "20", "--count", "30500", "--code", "21"],
+        FIRST + ["--count", "3l300", "--code", "20", "--count", "30500", "--code", "21"],
+        FIRST + ["--count", "65535", "--code", "20", "--count", "30500", "--code", "21"],
+        FIRST + ["--count", "31300", "--code", "21", "--count", "30500", "--code", "22"],
+        FIRST + ["--count", "31300", "--code", "20", "--count", "30500", "--code", "19"],
+        FIRST + ["--count", "31300", "--code", "20"],
+        FIRST + ["--count", "31300", "--count", "30500", "--code", "21"],
+        FIRST + ["--count", "31300", "--code", "20", "--count", "30500", "--code", "21",
+                 "--count", "30000", "--code", "22"],
+        ["--count", "34594", "--count", "31300", "--periods", "1024", "--fref", "1e6"],
         ["--count", "", "--periods", "1024", "--fref", "1e6"],
         ["--count", "3125o", "--periods", "1024", "--fref", "1e6"],
         ["--count", "0", "--periods", "1024", "--fref", "1e6"],
