@@ -37,7 +37,7 @@ nagata:
 # ignored here, and span.py fails on a run that printed no frequency.
 span:
 	-signoff sim $(CONFIG) osc --corner tt --at code=0,31 --out build/span
-	$(PYTHON) scripts/span.py build/span/spec/values.csv
+	$(PYTHON) scripts/span.py build/span/spec/osc
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt --out build/comparator
@@ -45,10 +45,17 @@ comparator:
 # drawn layouts, from layout/core.py on the kit's PCells
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout lub
+.PHONY: layout lub extract layout-plot
 
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=build/layout
+
+# DRC, LVS, extraction and the core's bench on the extracted netlist
+extract: layout
+	signoff run -j 2 signoff/core.toml
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py -rd gds=build/layout/shuteye_core.gds -rd png=doc/plots/core_layout.png
 
 # LU.b as the rule reads, which the kit's deck checks only in part
 lub:

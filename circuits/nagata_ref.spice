@@ -21,10 +21,12 @@ xm1 bottom nin vss vss sg13_hv_nmos w=14u l=3u
 * 2.2 to 3.6 V at every corner, each at its own temperature. Change them only
 * as a set. The ladder is rppd because the sum follows n VT over the ladder
 * resistance, and rhigh's falling resistance would double its temperature rise.
-xr1 nin tap1 vss rppd w=0.5u l=338u
-xr2 tap1 tap2 vss rppd w=0.5u l=458u
-xr3 tap2 tap3 vss rppd w=0.5u l=1223u
-xr4 tap3 bottom vss rppd w=0.5u l=1233u
+* Drawn as 31, 42, 112 and 113 segments of 10.91 um, within 0.09% of the
+* fitted 338, 458, 1223 and 1233 um.
+xr1 nin tap1 vss rppd w=0.5u l=338.21u
+xr2 tap1 tap2 vss rppd w=0.5u l=458.22u
+xr3 tap2 tap3 vss rppd w=0.5u l=1221.92u
+xr4 tap3 bottom vss rppd w=0.5u l=1232.83u
 
 * output cells, same length as M1 so the corners do not move their weights
 * The sum rises about 32% from -20 to 70 C and carries about 57% of iref.
@@ -65,15 +67,4 @@ xpnp vss vss stack1 pnpMPA a=2p p=6u
 xfol iref stack2 source vss sg13_hv_nmos w=1u l=10u
 xrb source vss vss rppd w=0.5u l=22000u
 
-* wire loads
-xw1 nin vss cparasitic c=5f
-xw2 bottom vss cparasitic c=3f
-xw3 sum vss cparasitic c=5f
-xw4 stack2 vss cparasitic c=3f
-xw5 bias vdd cparasitic c=2f
-xw6 top vss cparasitic c=5f
-xw7 tap2 vss cparasitic c=3f
-xw8 tap3 vss cparasitic c=3f
-xw9 source vss cparasitic c=10f
-xw10 stack1 vss cparasitic c=2f
 .ends nagata_ref

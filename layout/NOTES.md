@@ -1,6 +1,6 @@
 # Layout notes
 
-The core is drawn by layout/core.py, a klayout.db script that places the kit's PCells (library SG13_dev) and draws every wire itself in Metal1 and Metal2. `make layout` runs it and writes build/layout/CELL.gds for every cell that the script knows. Transistor units are single-finger PCells placed side by side in a row, read left to right from a pattern such as DABBAD, where D is a dummy with all its terminals on the rail. Drains and sources rise on their M1 strips to one M2 track a net above the row, and gates drop through a poly contact to one M2 track a net below it. A net found on both sides is joined by an M1 column past the right end of the row. Each row sits in a tap ring, and the rail's track lands on the ring with a via.
+The core is drawn by layout/core.py, a klayout.db script that places the kit's PCells (library SG13_dev) and draws every wire itself, in Metal1 and Metal2 within a row and with Metal3 for the core's vertical runs. `make layout` runs it and writes build/layout/CELL.gds for every cell that the script knows. Transistor units are single-finger PCells placed side by side in a row, read left to right from a pattern such as DABBAD, where D is a dummy with all its terminals on the rail. Drains and sources rise on their M1 strips to one M2 track a net above the row, and gates drop through a poly contact to one M2 track a net below it. A net found on both sides is joined by an M1 column past the right end of the row. Each row sits in a tap ring, and the rail's track lands on the ring with a via.
 
 Resistors are drawn either as straight PCell segments joined at alternate ends in M1, or as one PCell with bends. LVS merges joined segments in series, so the schematic holds one resistor of the summed length. A bent PCell is never merged, and the schematic gives its own l (one leg) and b.
 
@@ -19,9 +19,43 @@ The study cell (layout_study) holds one of each device that the core uses, with 
 
 `signoff run -j 2 signoff/layout_study.toml` passes. DRC takes about 10 s, LVS and extraction about 1 s each, and the three corners of the bench about 5 s. In `signoff sim signoff/layout_study.toml study --corner tt,ss,ff`, the NMOS mirror output of the extracted cell lies 0.3 to 0.5% below the schematic's (8.57 against 8.60 uA at tt), and the PMOS output and the emitter voltage agree to the printed digits.
 
+## Core
+
+The core (shuteye_core) stands in two tiers about one horizontal channel, the trim mirror above and the Nagata reference below. Each block is a cell of its own. Inside a block the rows follow the scheme above, with Metal2 tracks at 0.5 um pitch and one tap ring per block, which has a tap bar between each pair of rows. Every net that a block shares leaves on a Metal3 column at the block's channel-side edge, and the channel joins the columns on Metal2 lines, packed left edge first. Outside the rows all horizontal wiring is Metal2 and all vertical wiring Metal3, so the two cross freely. A block placed behind another (a stack) runs its columns over the blocks in front, and is moved right until they keep clear of those blocks' own Metal3. The two MIM capacitors use Metal3 and up only and sit over the main array.
+
+| Block | Contents |
+|---|---|
+| core_mirror_main | the 183 main units (1/10 um) of every mirror group in a 15 x 13 common-centroid array, inside a ring of dummies |
+| core_mirror_cascode | the 175 cascodes (1/2 um), grouped by drain: one row for each charging output and four for vbp, with dummies at the row ends |
+| core_mirror_caps | the 0.5 pF cap_cmim on vbp and on vbc, over the main array |
+| core_mirror_switches, core_mirror_nmos | the trim and MSB switches, the MSB inverter, the disable PMOS, the cascode bias NMOS mirror and PMOS diode |
+| core_reference_nmos | M1 and the output cells split in halves and mirrored about M1 (L = 3 um, dummies at the ends), the replicas with dummies, the stack diode and the follower (L = 10 um), the cascode and the enable NMOS |
+| core_reference_pmos | the enable PMOS and the bias mirror with dummies |
+| core_reference_pnp | pnpMPA, 1 x 2 um |
+| core_reference_ladder | rppd, 298 segments of 10.91 um in four rows, tapped after segments 31, 73 and 185 |
+| core_reference_feed | rhigh, 210 segments of 40 um |
+| core_reference_branch | rppd, 550 segments of 40 um |
+
+The mirror's groups and unit counts are one table at the top of the mirror section of layout/core.py (MIRROR_GROUPS), and the array is sized from it. In the main array each group takes point-symmetric pairs of cells. A pair of odd groups (the two MSB groups) shares three pairs as two mirrored triples whose cells sum to zero, and one odd group without a twin (the base) takes the centre cell, so every group's centroid is exactly the array's centre. The cascodes only carry the current, so they are not spread. Each charging output is one short row next to the channel, which keeps the extracted wiring on icha and ichb near 75 fF, against about 250 fF when the output tracks ran through every row of a common-centroid cascode array.
+
+The ladder's segments are 10.91 um, which splits the fitted 338, 458, 1223 and 1233 um into 31, 42, 112 and 113 segments within 0.09%. The schematic holds the drawn lengths (338.21, 458.22, 1221.92 and 1232.83 um), since LVS compares them. Note that each segment also brings its own contact heads, about 140 ohm each in the kit's rppd model (ngspice, 27 C), so the drawn ladder simulates 2.5% above the resistance of its body length. That is most of the gap between the extracted core and its schematic below. With the heads' resistance added to the schematic's resistor lengths, the schematic gives 43.06 nA at tt against 42.83 nA extracted.
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC (kit deck) | no violation | make extract |
+| LVS | match | make extract |
+| Area | 102,920 um2 (340 x 302 um) | make extract (shuteye_core.area_um2) |
+| Latch-up LU.b | no violation, worst 7.4 um | make lub |
+| Charging current at code 16, outputs at 0.3 V (nA), tt / ss / ff | 42.83 / 39.18 / 47.72 | make extract, extracted |
+| Same, schematic (nA) | 43.87 / 40.00 / 49.07 | signoff sim signoff/core.toml core --corner tt,ss,ff --schematic |
+
+The drawn core was also run in the ref_supply and ref_temp benches, through `signoff sim` on a copy of signoff/core.toml that lists those benches. Extracted, the charging current at code 16 changes by 0.19, 0.17 and 0.42% from 2.2 to 3.6 V at tt, ss and ff (schematic 0.17, 0.19 and 0.57%), and by 0.30, 0.33 and 0.57% from -20 to 70 C at each corner's supply (schematic 0.32, 0.36 and 0.58%).
+
+`make extract` takes about 50 s. The core's row holds both outputs, printed under one name, between 34 and 56 nA. The planted layout fault (tests/faults/core_pnp_bridge_on_emitter.patch) shorts the PNP's emitter to its collector and fails LVS.
+
 ## Traps
 
-These were met on the study cell, each with what signoff said and the fix.
+These were met on the study cell and the core, each with what signoff said and the fix.
 
 - PMOS units 0.5 um apart fail pSD.b (0.31 um) between the PCells' own pSD boxes, and units 0.6 um apart also fail TGO.e (0.86 um) between their ThickGateOx boxes. One pSD box and one ThickGateOx box over the whole row fix both.
 - rhigh segments at 1.2 um pitch fail EXTB.b (0.31 um) and Sal.b (0.42 um) between neighbours. At 0.8 um pitch the implants and blocks of neighbours merge and DRC is clean.
@@ -37,3 +71,12 @@ These were met on the study cell, each with what signoff said and the fix.
 - `make signoff` runs every configuration in signoff/, so the GDS must be drawn (`make layout`) before it, or DRC fails on a missing file.
 
 Resistance extraction (parasitics = "rc") also works on the study cell, PNP included, and gives 146 wire resistors in about 1 s.
+
+Met on the core:
+
+- A ring's contacts were placed at whole multiples of a snapped step, and on a long side the last one ran past the corner (Cnt.g, Cnt.h, M1.c at the ring's end, Cnt.b beside the corner contact). Each position is now snapped on its own.
+- A Metal1 to Metal3 via stack holds only 0.29 x 0.2 um of Metal2, under M2.d (0.144 um2). Every such riser gets a 0.4 um square of Metal2.
+- A PMOS array with a tap ring only round its edge failed LU.a (P+ in NWell more than 20 um from an N tie) across its middle. Separate rings for each row, 4 um apart, left 0.2 um between their NWells (NW.b, 0.62 um). One ring with a tap bar between each pair of rows fixes both.
+- The base bridge of the study's 0.7 um pnpMPA ends at 2.2 um, short of the collector ring of a 1 um device, whose inner edge is at 2.4 um. LVS reported port vss lacking one pnpmpa base and an unmatched well net. The bridge now ends at 2.6 um.
+- ngspice did not finish the operating point of the extracted core (about 7,800 capacitors and 1,058 resistor segments) in 10 minutes with its default sparse solver. With `klu` among the [spice] options of signoff/core.toml it takes about 10 s.
+- A folded serpentine whose full rows take all but a few segments grows a last row of one or two segments (550 segments at 183 a row made four rows). The row count must be chosen with the remainder in mind.
