@@ -41,25 +41,51 @@ xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
 xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
 
-.save v(clk) v(vddl) i(vdd) i(vddl)
+.save v(clk) v(vddl) v(vref) i(vdd) i(vddl)
 
 .control
-tran 100n 1.5m
+* With the bias solved at the operating point, the period is final from the
+* first cycles, so the window begins at 0.05 ms. window_change_pct compares
+* its two halves to keep that true. The run stops at 0.2 ms to take the first
+* period of the window, then goes on to half a period past its ninth rise, so
+* the 0.75 ms of the tran line is only a bound (eight periods down to
+* 13 kHz). The 1 us step limit only thins the points along the ramps.
+stop when time > 0.2m
+tran 100n 0.75m 0 1u
 let half = v(vddl)[0]/2
-meas tran t_first when v(clk)=$&half rise=1 td=1.0m
-meas tran t_last when v(clk)=$&half rise=9 td=1.0m
+meas tran t_first when v(clk)=$&half rise=1 td=0.05m
+meas tran t_second when v(clk)=$&half rise=2 td=0.05m
+let t_stop = t_first + 8.5*(t_second - t_first)
+
+* delete also drops the .save entries, which no longer matters in a run
+* that has begun
+delete all
+stop when time > $&t_stop
+resume
+meas tran t_middle when v(clk)=$&half rise=5 td=0.05m
+meas tran t_last when v(clk)=$&half rise=9 td=0.05m
 meas tran clk_avg avg v(clk) from=$&t_first to=$&t_last
 meas tran idd_avg avg i(vdd) from=$&t_first to=$&t_last
 meas tran iddl_avg avg i(vddl) from=$&t_first to=$&t_last
+meas tran vref_max max v(vref) from=$&t_first to=$&t_last
+meas tran vref_min min v(vref) from=$&t_first to=$&t_last
 let freq = 8/(t_last - t_first)/1e3
 let duty = 100*clk_avg/v(vddl)[0]
 let idd = -1e6*idd_avg
 let iddl = -1e6*iddl_avg
 let itotal = idd + iddl
+let above = vref_max - 0.6
+let below = 0.6 - vref_min
+let dip = 1e3*(above + below + abs(above - below))/2
+let early = t_middle - t_first
+let late = t_last - t_middle
+let change = 100*abs(late - early)/early
 echo "freq_khz = $&freq"
 echo "duty_pct = $&duty"
 echo "idd_ua = $&idd"
 echo "iddl_ua = $&iddl"
 echo "itotal_ua = $&itotal"
+echo "vref_dip_mv = $&dip"
+echo "window_change_pct = $&change"
 .endc
 .end

@@ -8,8 +8,9 @@ xcapa icha rsta vss timing_cap
 xcapb ichb rstb vss timing_cap
 
 * comparators, ramp on the inverting input
-xcmpa vdd vss vbp vbc vbcm vref icha set_n comparator
-xcmpb vdd vss vbp vbc vbcm vref ichb reset_n comparator
+xfilter vref vref_filtered vss vref_filter
+xcmpa vdd vss vbp vbc vbcm vref_filtered icha set_n comparator
+xcmpb vdd vss vbp vbc vbcm vref_filtered ichb reset_n comparator
 
 xlatch vdd vss en set_n reset_n q rsta rstb sr_latch
 xshift vdd vddl vss q clk level_shifter

@@ -22,10 +22,17 @@ xqb_pq qb q vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xqb_nr qb reset_n qb_mid vss sg13_hv_nmos w=0.3u l=3u
 xqb_nq qb_mid q vss vss sg13_hv_nmos w=0.5u l=0.6u
 
+* q inverted for the reset of A
+* Both resets are taken from q, not from qb, so that exactly one capacitor is
+* held whatever the inputs do. With both comparator outputs low the latch sits
+* at q = qb = 1, and a reset built from qb would release both capacitors.
+xqn_p qn q vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xqn_n qn q vss vss sg13_hv_nmos w=0.5u l=0.6u
+
 * rsta = q or not en
-xra_pq rsta qb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xra_pq rsta qn vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xra_pe rsta en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xra_nq rsta qb ra_mid vss sg13_hv_nmos w=0.5u l=0.6u
+xra_nq rsta qn ra_mid vss sg13_hv_nmos w=0.5u l=0.6u
 xra_ne ra_mid en vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * rstb = not q or not en
@@ -43,4 +50,5 @@ xpu_r reset_n en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xw1 qb vss cparasitic c=2f
 xw2 rsta vss cparasitic c=10f
 xw3 rstb vss cparasitic c=10f
+xw4 qn vss cparasitic c=2f
 .ends sr_latch

@@ -17,9 +17,10 @@ SUPPLIES = (2.2, 3.0, 3.6)
 TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
 JOBS = 3
 
-# The settle bench shows the period final well before 0.5 ms, so each run here
-# measures its eight periods from 0.5 ms instead of the osc bench's 1.0 ms.
-OSC_WINDOW = (("td=1.0m", "td=0.5m"), ("tran 100n 1.5m", "tran 100n 1.0m"))
+# Each run here stops after its eight periods as the osc bench does, and keeps
+# 1.0 ms with the 100 ns step only as the bound of its tran line, because the
+# step retries below edit the line "tran 100n 1.0m".
+OSC_WINDOW = (("tran 100n 0.75m 0 1u", "tran 100n 1.0m"),)
 
 # A run that stops on a failed operating point or 'timestep too small' is
 # repeated with other Newton and time-step settings. Each attempt simulates

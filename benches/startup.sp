@@ -1,0 +1,27 @@
+shuteye-clock start-up with vref arriving 100 us after en
+.include circuits/shuteye_osc.spice
+.include benches/startup_rig.spice
+
+* supply up from the start, en at 10 us while vref is 0 V, vref 100 us later
+vsupply_level supply_level 0 1
+ven en_level 0 pwl(0 0 10u 0 11u 1)
+vref vref_src 0 pwl(0 0 110u 0 111u 0.6)
+
+* clk load, four flip-flop clock pins
+xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
+xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
+
+.control
+* Four periods are counted from 0.28 ms. A clk that has stopped, or runs
+* below about 16 kHz, fails the measure, and that voids the run. The 1 us
+* step limit only thins the points along the ramps.
+tran 100n 0.6m 0 1u
+let half = v(vddl)[length(v(vddl)) - 1]/2
+meas tran t_first when v(clk)=$&half rise=1 td=0.28m
+meas tran t_last when v(clk)=$&half rise=5 td=0.28m
+let freq = 4/(t_last - t_first)/1e3
+echo "freq_khz = $&freq"
+.endc
+.end

@@ -1,0 +1,24 @@
+* startup_rig: supplies and pins around the oscillator for the start-up decks
+* Each deck defines supply_level, en_level and vref_src, and loads clk.
+
+* supplies through 10 ohm, decoupled on chip
+* vdd follows supply_level (0 to 1), and vddl is up from the start.
+bvdd vdd_drive 0 v = {vdd} * v(supply_level)
+rvdd vdd_drive vdd 10
+cvdd vdd 0 100p
+vddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 10
+cvddl vddl 0 100p
+
+* en through 10 kohm, a fraction of the supply node
+ben en_drive 0 v = v(en_level) * v(vdd)
+ren en_drive en 10k
+
+* code 16, reference through 100 kohm
+rt4 vdd trim4 10k
+rref vref_src vref 100k
+
+xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc
+xwclk clk 0 cparasitic c=20f
+
+.save v(clk) v(vddl)
