@@ -5,18 +5,23 @@ VDD ?= 3.0
 CONFIG := signoff/shuteye.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending nagata span comparator
+.PHONY: sim test pytest signoff pending nagata span comparator corner-study
 
-sim:
-	signoff sim $(CONFIG) osc --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out build/sim
+# The core runs as its schematic here, which takes about a minute. With
+# CORE=extracted it runs as drawn and extracted, which takes about three.
+CORE ?= schematic
+CORE_FLAG := $(if $(filter schematic,$(CORE)),--schematic,)
 
-test: pytest signoff pending
+sim: $(if $(CORE_FLAG),,netlist)
+	signoff sim $(CONFIG) osc --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) $(CORE_FLAG) --out build/sim
+
+test: pytest signoff lub pending
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 # every configuration, whole; SIGNOFF OPEN still exits 0
-signoff:
+signoff: netlist
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -45,18 +50,32 @@ comparator:
 # drawn layouts, from layout/core.py on the kit's PCells
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout lub extract layout-plot
+.PHONY: layout netlist lub extract layout-plot
 
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=build/layout
 
-# DRC, LVS, extraction and the core's bench on the extracted netlist
-extract: layout
+# Magic's netlist of the core, then its unit transistors merged into m=
+# devices, which the benches of signoff/shuteye.toml simulate
+netlist: layout
+	signoff extract signoff/core.toml shuteye_core
+	$(PYTHON) layout/merge_units.py build/extracted/shuteye_core.spice build/extracted/shuteye_core_merged.spice
+
+# DRC, LVS, extraction and the core's row, then the extracted reference
+# and drift runs at every corner of the specification and both crossings
+extract: netlist
 	signoff run -j 2 signoff/core.toml
+	-signoff sim $(CONFIG) ref_supply --corner tt,ss,ff,ss_bcs,ff_wcs --out build/extract/ref_supply
+	-signoff sim $(CONFIG) drift --corner tt,ss,ff,ss_bcs,ff_wcs --out build/extract/drift
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py -rd gds=build/layout/shuteye_core.gds -rd png=doc/plots/core_layout.png
 
 # LU.b as the rule reads, which the kit's deck checks only in part
-lub:
+lub: layout
 	$(PYTHON) layout/latchup.py build/layout/shuteye_core.gds shuteye_core
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; the table is in doc/corner_study.md
+corner-study: netlist
+	-signoff sim scripts/corner_study.toml ref_supply trim_law comparator startup --samples 0 --corner ss_cold,ff_hot_low,sf,fs,ss_bcs,ff_wcs -j 4 --out build/corner_study
