@@ -10,7 +10,8 @@ xswitch top enb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xoff nin enb vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * feed, 27 Mohm for 90 nA at 3.0 V
-xrin top nin vss rhigh w=0.5u l=8400u
+* One bent PCell of 172 legs for the fitted 8400 um.
+xrin top nin vss rhigh w=0.5u l=48.16u b=171
 
 * input device
 * 14/3 um for matching, since its threshold moves every cell of the sum.
@@ -21,12 +22,12 @@ xm1 bottom nin vss vss sg13_hv_nmos w=14u l=3u
 * 2.2 to 3.6 V at every corner, each at its own temperature. Change them only
 * as a set. The ladder is rppd because the sum follows n VT over the ladder
 * resistance, and rhigh's falling resistance would double its temperature rise.
-* Drawn as 31, 42, 112 and 113 segments of 10.91 um, within 0.09% of the
-* fitted 338, 458, 1223 and 1233 um.
-xr1 nin tap1 vss rppd w=0.5u l=338.21u
-xr2 tap1 tap2 vss rppd w=0.5u l=458.22u
-xr3 tap2 tap3 vss rppd w=0.5u l=1221.92u
-xr4 tap3 bottom vss rppd w=0.5u l=1232.83u
+* Each part is one bent PCell, l per leg, for the fitted 338, 458, 1223 and
+* 1233 um.
+xr1 nin tap1 vss rppd w=0.5u l=83.95u b=3
+xr2 tap1 tap2 vss rppd w=0.5u l=75.73u b=5
+xr3 tap2 tap3 vss rppd w=0.5u l=101.25u b=11
+xr4 tap3 bottom vss rppd w=0.5u l=102.08u b=11
 
 * output cells, same length as M1 so the corners do not move their weights
 * The sum rises about 32% from -20 to 70 C and carries about 57% of iref.
@@ -65,6 +66,8 @@ xpnp vss vss stack1 pnpMPA a=2p p=6u
 * corner and the balance holds at every corner. Its length against the output
 * widths sets the temperature slope, so trim both together.
 xfol iref stack2 source vss sg13_hv_nmos w=1u l=10u
-xrb source vss vss rppd w=0.5u l=22000u
+* Two bent PCells of 106 legs, 11000 um each of the fitted 22000 um.
+xrb1 source branch vss rppd w=0.5u l=103.05u b=105
+xrb2 branch vss vss rppd w=0.5u l=103.05u b=105
 
 .ends nagata_ref

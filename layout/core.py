@@ -418,15 +418,16 @@ MIRROR_TWINS = [("A", "C"), ("a", "c")]   # odd pairs are centred in mirrored tr
 MAIN_UNIT, MAIN_ROWS = (1.0, 10.0), 13
 CASCODE_UNIT, CASCODE_ROW = (1.0, 2.0), 23
 
-# Reference resistors: (segments, segment length, segments in a full row)
-# The ladder's four parts are 31, 42, 112 and 113 segments of 10.91 um,
-# within 0.09% of the fitted lengths. Note that each segment brings its own
-# contact heads, about 140 ohm in the kit's rppd model, so the drawn ladder
-# simulates 2.5% above the resistance of its body length.
-LADDER = (298, 10.91, 75)
-LADDER_TAPS = {0: "nin", 31: "tap1", 73: "tap2", 185: "tap3", 298: "bottom"}
-FEED = (210, 40.0, 71)       # rhigh, 8400 um
-BRANCH = (550, 40.0, 185)    # rppd, 22000 um
+# Reference resistors: bent PCells of w = 0.5 um in series, (leg length l, bends b) each
+# The kit's model takes leff = (b + 1) l + b (2 weff / 1.85 + ps) for a bent
+# PCell, and each piece's l is set so that leff meets the fitted straight
+# length within 0.01%. Every b is odd, so both heads sit at one end.
+LADDER = [(83.95, 3), (75.73, 5), (101.25, 11), (102.08, 11)]   # rppd, 338, 458, 1223 and 1233 um
+LADDER_NODES = ["nin", "tap1", "tap2", "tap3", "bottom"]
+FEED = [(48.16, 171)]                                            # rhigh, 8400 um
+FEED_NODES = ["top", "nin"]
+BRANCH = [(103.05, 105), (103.05, 105)]                          # rppd, 11000 um each
+BRANCH_NODES = ["source", None, "vss"]
 
 # cells about the centre that sum to zero, for odd twins
 TRIPLES = [[(0, 2), (1, -1), (-1, -1)], [(2, 0), (-1, 2), (-1, -2)]]
@@ -575,18 +576,49 @@ def device_block(layout, name, model, rows, sizes, nets, shared, channel_below, 
     return Block(cell, pins, edge)
 
 
-def resistor_block(layout, name, model, shape, nodes, channel_below):
-    segments, length, per_row = shape
+def resistor_block(layout, name, model, pieces, nodes, channel_below, gap=1.0):
+    """Bent PCells side by side in series, heads towards the channel.
+
+    pieces are (l, b) with b odd, and nodes name the first head, each join
+    and the last head (None for a join that stays inside the block). Pieces
+    stand 1 um apart in poly, since at the legs' own gap a neighbour's
+    contact push brought its heads too close to the SalBlock (Sal.d, Sal.e).
+    """
     cell = layout.create_cell(name)
-    points = serpentine(cell, model, segments, 0.5, length, 0.0, 0.0, per_row=per_row)
+    rotation = 0 if channel_below else 180
+    x, points = 0.0, []
+    for length, bends in pieces:
+        if bends % 2 == 0:
+            raise ValueError("a piece needs an odd bend count to end at its first head's side")
+        params = {"w": "0.5u", "l": f"{length:g}u", "b": str(bends)}
+        variant = device(layout, model, params)
+        extent = variant.dbbox()
+        transform = db.DCplxTrans(1.0, rotation, False, db.DVector(0.0, 0.0))
+        turned = extent.transformed(transform)
+        origin = db.DVector(snap(x - turned.left), 0.0)
+        place(cell, model, params, origin.x, origin.y, rotation)
+        heads = sorted((box.transformed(transform).moved(origin) for box in boxes(variant, METAL1)),
+                       key=lambda box: box.left)
+        if points:
+            # one M1 box over both heads, which the contact push may leave at different heights
+            join = points[-1] + heads[0]
+            rect(cell, METAL1, join.left, join.bottom, join.right, join.top)
+            points[-1] = join
+        else:
+            points.append(heads[0])
+        points.append(heads[-1])
+        x = turned.right + origin.x - 0.4 + gap
+
     box = cell.dbbox()
     edge = box.bottom - 1.0 if channel_below else box.top + 1.0
     pins = []
-    for index, net in nodes.items():
-        x, y = points[index]
-        riser(cell, x, y)
-        column(cell, x, y, edge)
-        pins.append((net, x))
+    for head, net in zip(points, nodes):
+        if net is None:
+            continue
+        point = head.center()
+        riser(cell, point.x, point.y)
+        column(cell, point.x, point.y, edge)
+        pins.append((net, point.x))
     return Block(cell, pins, edge)
 
 
@@ -716,10 +748,13 @@ def reference_blocks(layout, shared):
     nmos = device_block(layout, "core_reference_nmos", "sg13_hv_nmos", rows, sizes, nets, shared, False)
 
     pnp = pnp_block(layout, "core_reference_pnp", "stack1", "vss", False)
-    ladder = resistor_block(layout, "core_reference_ladder", "rppd", LADDER, LADDER_TAPS, False)
-    feed = resistor_block(layout, "core_reference_feed", "rhigh", FEED, {0: "top", FEED[0]: "nin"}, False)
-    branch = resistor_block(layout, "core_reference_branch", "rppd", BRANCH, {0: "source", BRANCH[0]: "vss"}, False)
-    return [[nmos, pmos, ladder], pnp, feed, branch]
+    ladder = resistor_block(layout, "core_reference_ladder", "rppd", LADDER, LADDER_NODES, False)
+    feed = resistor_block(layout, "core_reference_feed", "rhigh", FEED, FEED_NODES, False)
+    branch = resistor_block(layout, "core_reference_branch", "rppd", BRANCH, BRANCH_NODES, False)
+
+    # The feed is as wide as the NMOS block and stands behind it, and the
+    # ladder and the branch are as tall as that stack.
+    return [[nmos, pmos, feed], pnp, ladder, branch]
 
 
 def metal3(cell):

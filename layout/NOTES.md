@@ -2,7 +2,7 @@
 
 The core is drawn by layout/core.py, a klayout.db script that places the kit's PCells (library SG13_dev) and draws every wire itself, in Metal1 and Metal2 within a row and with Metal3 for the core's vertical runs. `make layout` runs it and writes build/layout/CELL.gds for every cell that the script knows. Transistor units are single-finger PCells placed side by side in a row, read left to right from a pattern such as DABBAD, where D is a dummy with all its terminals on the rail. Drains and sources rise on their M1 strips to one M2 track a net above the row, and gates drop through a poly contact to one M2 track a net below it. A net found on both sides is joined by an M1 column past the right end of the row. Each row sits in a tap ring, and the rail's track lands on the ring with a via.
 
-Resistors are drawn either as straight PCell segments joined at alternate ends in M1, or as one PCell with bends. LVS merges joined segments in series, so the schematic holds one resistor of the summed length. A bent PCell is never merged, and the schematic gives its own l (one leg) and b.
+Resistors are drawn either as straight PCell segments joined at alternate ends in M1, or as PCells with bends. LVS merges joined segments in series, so the schematic holds one resistor of the summed length. A bent PCell is never merged, and the schematic gives its own l (one leg) and b. The core uses bent PCells only, since each is one device in the extracted netlist and has no contact heads between its legs.
 
 ## Layout study
 
@@ -32,26 +32,43 @@ The core (shuteye_core) stands in two tiers about one horizontal channel, the tr
 | core_reference_nmos | M1 and the output cells split in halves and mirrored about M1 (L = 3 um, dummies at the ends), the replicas with dummies, the stack diode and the follower (L = 10 um), the cascode and the enable NMOS |
 | core_reference_pmos | the enable PMOS and the bias mirror with dummies |
 | core_reference_pnp | pnpMPA, 1 x 2 um |
-| core_reference_ladder | rppd, 298 segments of 10.91 um in four rows, tapped after segments 31, 73 and 185 |
-| core_reference_feed | rhigh, 210 segments of 40 um |
-| core_reference_branch | rppd, 550 segments of 40 um |
+| core_reference_ladder | rppd, four bent PCells side by side, joined head to head at the taps |
+| core_reference_feed | rhigh, one bent PCell of 172 legs, behind the NMOS and PMOS blocks |
+| core_reference_branch | rppd, two equal bent PCells in series |
 
 The mirror's groups and unit counts are one table at the top of the mirror section of layout/core.py (MIRROR_GROUPS), and the array is sized from it. In the main array each group takes point-symmetric pairs of cells. A pair of odd groups (the two MSB groups) shares three pairs as two mirrored triples whose cells sum to zero, and one odd group without a twin (the base) takes the centre cell, so every group's centroid is exactly the array's centre. The cascodes only carry the current, so they are not spread. Each charging output is one short row next to the channel, which keeps the extracted wiring on icha and ichb near 75 fF, against about 250 fF when the output tracks ran through every row of a common-centroid cascode array.
 
-The ladder's segments are 10.91 um, which splits the fitted 338, 458, 1223 and 1233 um into 31, 42, 112 and 113 segments within 0.09%. The schematic holds the drawn lengths (338.21, 458.22, 1221.92 and 1232.83 um), since LVS compares them. Note that each segment also brings its own contact heads, about 140 ohm each in the kit's rppd model (ngspice, 27 C), so the drawn ladder simulates 2.5% above the resistance of its body length. That is most of the gap between the extracted core and its schematic below. With the heads' resistance added to the schematic's resistor lengths, the schematic gives 43.06 nA at tt against 42.83 nA extracted.
+Every resistor of the reference is drawn as bent PCells (w = 0.5 um) with their heads towards the channel. The kit's model takes a bent PCell's length as leff = (b + 1) l + b (2 weff / 1.85 + ps), with weff = w + 0.006 um for rppd and w - 0.04 um for rhigh and ps = 0.18 um. Each piece's leg length is chosen so that leff meets the straight length that the design was fitted with, and every b is odd, so both heads of a piece sit at the same end.
+
+| Resistor | Pieces | l per leg (um) | b | Fitted length (um) | leff, model (um) |
+|---|---|---|---|---|---|
+| xrin (rhigh) | 1 | 48.16 | 171 | 8400 | 8399.34 |
+| xr1 (rppd) | 1 | 83.95 | 3 | 338 | 337.98 |
+| xr2 (rppd) | 1 | 75.73 | 5 | 458 | 458.02 |
+| xr3 (rppd) | 1 | 101.25 | 11 | 1223 | 1223.00 |
+| xr4 (rppd) | 1 | 102.08 | 11 | 1233 | 1232.96 |
+| xrb1, xrb2 (rppd) | 2 | 103.05 | 105 | 22000 | 21999.28 |
+
+The extracted netlist holds seven resistors (one rhigh and six rppd), against 1,058 segments when the resistors were straight segments joined in M1. It also holds 671 capacitors in place of about 7,800, because most of those sat on the segments' joins. Magic reads the branch pieces' legs as 103.076 um (0.025% long), which comes from the PCell's contact push at this bend count. The other pieces are read as drawn.
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC (kit deck) | no violation | make extract |
-| LVS | match | make extract |
-| Area | 102,920 um2 (340 x 302 um) | make extract (shuteye_core.area_um2) |
+| DRC (kit deck) | no violation | signoff run -j 2 signoff/core.toml |
+| LVS | match | signoff run -j 2 signoff/core.toml |
+| Area | 89,819 um2 (310 x 290 um) | signoff run -j 2 signoff/core.toml (shuteye_core.area_um2) |
 | Latch-up LU.b | no violation, worst 7.4 um | make lub |
-| Charging current at code 16, outputs at 0.3 V (nA), tt / ss / ff | 42.83 / 39.18 / 47.72 | make extract, extracted |
-| Same, schematic (nA) | 43.87 / 40.00 / 49.07 | signoff sim signoff/core.toml core --corner tt,ss,ff --schematic |
+| Charging current at code 16, outputs at 0.3 V (nA), tt / ss / ff | 43.62 / 39.78 / 48.77 | signoff run -j 2 signoff/core.toml, extracted |
+| Same, schematic (nA) | 43.88 / 40.00 / 49.08 | signoff sim signoff/core.toml core --corner tt,ss,ff --schematic |
 
-The drawn core was also run in the ref_supply and ref_temp benches, through `signoff sim` on a copy of signoff/core.toml that lists those benches. Extracted, the charging current at code 16 changes by 0.19, 0.17 and 0.42% from 2.2 to 3.6 V at tt, ss and ff (schematic 0.17, 0.19 and 0.57%), and by 0.30, 0.33 and 0.57% from -20 to 70 C at each corner's supply (schematic 0.32, 0.36 and 0.58%).
+The drawn core was also run in the ref_supply and ref_temp benches, through `signoff sim` on a copy of the oscillator's configuration. With the straight segments the charging current at code 16 changed by 0.19, 0.17 and 0.42% from 2.2 to 3.6 V at tt, ss and ff (schematic 0.17, 0.19 and 0.57%), and by 0.30, 0.33 and 0.57% from -20 to 70 C at each corner's supply (schematic 0.32, 0.36 and 0.58%). With the bent PCells only ref_supply has been run again (`signoff sim signoff/shuteye.toml ref_supply --corner tt,ss,ff,ss_bcs,ff_wcs`, extracted with the units merged). The change is 0.15, 0.13 and 0.45% at tt, ss and ff and 0.18 and 0.34% at ss_bcs and ff_wcs, and ref_temp has not been run. The ngspice run times of ref_supply at tt, on a shared machine, were these.
 
-`make extract` takes about 50 s. The core's row holds both outputs, printed under one name, between 34 and 56 nA. The planted layout fault (tests/faults/core_pnp_bridge_on_emitter.patch) shorts the PNP's emitter to its collector and fails LVS.
+| Core netlist in ref_supply at tt | Straight segments | Bent PCells |
+|---|---|---|
+| extracted | 24 to 27 s | 13 to 16 s |
+| extracted, units merged (layout/merge_units.py) | 11.3 s | 1.5 s |
+| schematic | 1.3 to 1.9 s | 1.3 to 1.9 s |
+
+`signoff run -j 2 signoff/core.toml` takes about 30 s. The core's row holds both outputs, printed under one name, between 34 and 56 nA. The planted layout fault (tests/faults/core_pnp_bridge_on_emitter.patch) shorts the PNP's emitter to its collector and fails LVS.
 
 ## Traps
 
@@ -78,5 +95,8 @@ Met on the core:
 - A Metal1 to Metal3 via stack holds only 0.29 x 0.2 um of Metal2, under M2.d (0.144 um2). Every such riser gets a 0.4 um square of Metal2.
 - A PMOS array with a tap ring only round its edge failed LU.a (P+ in NWell more than 20 um from an N tie) across its middle. Separate rings for each row, 4 um apart, left 0.2 um between their NWells (NW.b, 0.62 um). One ring with a tap bar between each pair of rows fixes both.
 - The base bridge of the study's 0.7 um pnpMPA ends at 2.2 um, short of the collector ring of a 1 um device, whose inner edge is at 2.4 um. LVS reported port vss lacking one pnpmpa base and an unmatched well net. The bridge now ends at 2.6 um.
-- ngspice did not finish the operating point of the extracted core (about 7,800 capacitors and 1,058 resistor segments) in 10 minutes with its default sparse solver. With `klu` among the [spice] options of signoff/core.toml it takes about 10 s.
+- ngspice did not finish the operating point of the extracted core (about 7,800 capacitors and 1,058 resistor segments, as then drawn) in 10 minutes with its default sparse solver. With `klu` among the [spice] options of signoff/core.toml it takes about 10 s.
 - A folded serpentine whose full rows take all but a few segments grows a last row of one or two segments (550 segments at 183 a row made four rows). The row count must be chosen with the remainder in mind.
+- Bent PCells placed side by side with 0.3 um of poly between them failed Sal.d (SalBlock to unrelated GatPoly, 0.2 um) at the ladder's three taps and Sal.e (SalBlock to Cont, 0.2 um) at the join of the branch pieces. The PCell pushes its contact heads out past the body by an amount that depends on b, and at that gap they came too close to the neighbour's SalBlock. Pieces now stand 1 um apart in poly.
+- The two heads of one bent PCell can sit at different heights (0.44 um apart for b = 183), and a 0.3 um M1 wire from head to head failed M1.b at the branch's join. The join is now one M1 box over both heads.
+- LVS compares a bent resistor by its total length, (b + 1) l + b (2 w + ps), within 1%, so a schematic whose l and b realise about the same total still matches. Check the schematic's l and b against the extracted netlist when the pieces change.
