@@ -7,13 +7,8 @@ PYTHON ?= python3
 
 .PHONY: sim test pytest signoff pending nagata span comparator corner-study
 
-# The core runs as its schematic here, which takes about a minute. With
-# CORE=extracted it runs as drawn and extracted, which takes about three.
-CORE ?= schematic
-CORE_FLAG := $(if $(filter schematic,$(CORE)),--schematic,)
-
-sim: $(if $(CORE_FLAG),,netlist)
-	signoff sim $(CONFIG) osc --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) $(CORE_FLAG) --out build/sim
+sim: netlist
+	signoff sim $(CONFIG) osc --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out build/sim
 
 test: pytest signoff lub pending
 
