@@ -17,15 +17,15 @@ vref vref_src 0 0.6
 rref vref_src vref 100k
 
 xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc
-* The flip-flops are held in reset through the operating point and released
-* at 1 us. Left free, their latches leave the operating point a choice
-* of states, and it failed in about one mismatch sample in ten.
-vrst rst_src 0 pwl(0 0 1u 0 1.1u {vddl})
-rrst rst_src rstn 10k
-xff1 q1 qn1 clk qn1 rstn vddl 0 sg13g2_dfrbp_1
-xff2 q2 qn2 clk qn2 rstn vddl 0 sg13g2_dfrbp_1
-xff3 q3 qn3 clk qn3 rstn vddl 0 sg13g2_dfrbp_1
-xff4 q4 qn4 clk qn4 rstn vddl 0 sg13g2_dfrbp_1
+* Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
+* leave the operating point a choice of states, and it failed in about one
+* mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
+* after which the nA-level PNP of the reference stopped it at -20 C.
+.ic v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
+xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
 
 .save v(clk) v(vddl) v(en)

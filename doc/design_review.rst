@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before transistor work, by reading the specification and the plan and working concrete cases by hand. The table keeps each fault that held, how it was fixed, and what now covers it. Where the cover is a later step, the row says so and the item stands in signoff/pending.
+The plan was reviewed twice before transistor work, by reading the specification and the plan and working concrete cases by hand. The first build was then reviewed by reading and by runs at the crossings of the specification's ranges, and the revised trim law and reference were reviewed by reading before they were designed. The table keeps each fault that held, how it was fixed, and what now covers it. Where the cover is a later step, the row says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed twice before transistor work, by reading the specification
    * - 2
      - The ss corner moves a 0.45 um threshold by up to 37 mV against a longer M1, which changes that cell's weight by up to 2.3 times.
      - Breaks trim reach at an extreme
-     - M1 and every output device are 1.5 um long. The cell study shows weights within 6% over the corners for 1 um and longer.
+     - M1 and every output device have one length, 3 um. The cell study shows weights within 6% over the corners for 1 um and longer.
      - benches/nagata_cell.sp at tt, ss and ff. The model rows at ss and ff are a later step.
    * - 3
      - Fixed points found with an ideal input current do not hold once Iin comes from an rhigh feed, which rises about 30% from -20 to 70 C.
@@ -73,8 +73,8 @@ Second review
    * - 1
      - A weak-inversion sum that is flat over supply follows n VT over the ladder resistance. With an rhigh ladder it rose 74% from -20 to 70 C, against 4% of drift.
      - Breaks drift
-     - The ladder is rppd, which brings the rise to 38%. This is not enough, and a second compensation is still open. Threshold offsets from shorter outputs were tried and rejected, because their offset grows with temperature and moves with the corners.
-     - The drift bench at every corner. Open, listed in signoff/pending.
+     - The ladder is rppd, which brings the rise of the sum to about 32%. A second branch whose current falls with temperature cancels the rest: first an NMOS threshold branch, now a VEB branch (see the third review). Threshold offsets from shorter outputs were tried and rejected, because their offset grows with temperature and moves with the corners.
+     - The drift bench at every corner and at both crossings, and ref_temp.
    * - 2
      - A model delay scaled as td(16) U(k)/81 makes the model's span 2.216 whatever the transistors do, so trim_span would pass by construction.
      - Breaks trim_span unseen
@@ -85,3 +85,98 @@ Second review
      - Breaks trim_reach on the tester
      - One count per rise of test_en. The trim pins change only while test_en is low, and the tester waits 1 ms after a change before raising it.
      - The logic bench must run three successive counts at different codes. Later step, listed in signoff/pending.
+
+Review of the first build
+-------------------------
+
+The first build, every block as schematic, was read by a reviewer who had no part in it and run at the crossings of the specification's ranges. Each case below holds, and its fix is in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - en rises while vref is still 0 V, and vref arrives 100 us later. Both comparator outputs are low, the latch sits at q = qb = 1, and rsta was built from qb, so both capacitors were released, charged to vdd and clk stopped at tt, ss and ff.
+     - Breaks function
+     - Both resets are built from q (rsta through an inverter of q), so exactly one capacitor is held whatever the comparators do.
+     - The startup bench (vref 100 us after en), startup_supply (vdd ramped from 0 V with en tied to it) and startup_supply_vref (vdd ramp, then vref), each a row at all five corners. A stopped clk fails the measure and voids the run. With the old latch the first and third fail at tt.
+   * - 11
+     - Where the MOS and passive corners cross, f(16) ran at 42.1 kHz (ss with bcs) and 20.9 kHz (ff with wcs). The threshold branch moved with one NMOS threshold, and after trim at ff with wcs code 31 was only 4.4% inside the 2% band.
+     - Breaks trim reach at a crossing
+     - The branch drop is now VEB of a pnpMPA with no threshold left in it, and the branch resistor is rppd like the ladder. The reference is 82.2 to 101.3 nA over all five corners against 90.8 nA at tt. The trim law reaches x0.651 to x1.51 from code 16.
+     - Corners ss_bcs and ff_wcs of signoff/shuteye.toml, where trim_reach, drift and every other row are judged.
+   * - 12
+     - After trim at ff the frequency fell monotonically from +2.2% at -20 C to -3.5% at 70 C.
+     - Risk to drift
+     - Same fix as case 11. Both parts of the reference now follow one resistor type, so the temperature balance holds at every corner (0.25 to 0.41% over -20 to 70 C, reference alone).
+     - drift at all five corners; ref_temp.
+   * - 13
+     - 0.5/5 um mirror units near 1 nA have about 8% current sigma, so the top step was 3.91 +/- 0.22% and the span 2.213 +/- 0.018 against 4% and 2.2.
+     - Risk to trim step and span
+     - Four diode-side bits on a base of 59 units and the MSB on the charging side (28 + 15 units), with 1/10 um units. Nominal largest step 3.39%, span 2.317.
+     - trim_law over the 8 mismatch samples at every corner (rows trim_law_step and trim_law_span).
+   * - 14
+     - A model that takes C from the MIM alone runs about 2.6% fast, since the ramp node carries about 26 fF more.
+     - Breaks model agreement
+     - The model is to fit its capacitance and delay from the extracted ramp. The drawn core adds about 75 fF on each charging output.
+     - Later step (model, agree), listed in signoff/pending.
+   * - 15
+     - With shuteye_core listed beside its own children, a drawn core could silently not be the one simulated.
+     - Risk that extracted rows run on the schematic
+     - signoff/shuteye.toml lists shuteye_core as one drawn cell with its layout and extracted netlist, beside the other leaf blocks, and nagata_ref and trim_mirror are no longer listed.
+     - The netlists folder of each run holds shuteye_core.spice, the extracted core, and no schematic of it.
+   * - 16
+     - In a 30-sample mismatch run of osc at tt, 3 runs failed the operating point in every stepping method and stopped.
+     - Breaks mismatch rows by numerics
+     - The four sg13g2_dfrbp_1 flip-flops that load clk had RESET_B tied high, so their latches left the operating point a choice of states. With the first build's circuit samples 2, 27 and 29 of 30 failed, and all 30 ran once each flip-flop's slave latch starts at 0 by .ic in the benches.
+     - The same 30-sample run of the operating point and the first 30 us (study decks, not kept); every mismatch row.
+   * - 17
+     - At every capacitor reset vref dipped by about 108 mV at the pin through the bench's 100 kohm.
+     - Risk to the always-on domain
+     - An RC of 100 kohm of rhigh and 5 pF of cap_cmim ahead of both comparators. A larger resistor moved the threshold by the charge returned through it (1 Mohm gave -0.42% of frequency).
+     - osc prints vref_dip_mv, held to 10 mV at every corner (row vref_dip).
+
+Review of the revised trim law and reference
+--------------------------------------------
+
+The revised trim law and the VEB branch were read by one reviewer who had no part in them, given only the specification and the plan. Its faults and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The plan's branch figures did not match the pnpMPA at the 6 nA of the stack. With both NMOS bulks on vss the follower drop is VEB less VT ln of the density ratio, about 0.54 V falling 2.2 mV/K, so over rhigh the branch falls about 15% from -20 to 70 C, not 31%, and the planned 45 : 55 weighting leaves -3.7% at -20 C.
+     - Risk to drift
+     - The weighting was set from simulation, not from the plan's figures. With the branch resistor in rppd the branch falls about 45%, and the sum carries 57% of iref.
+     - ref_temp and drift at all five corners.
+   * - 2
+     - The sum follows rppd (+/-10%) and the branch followed rhigh (+/-25%), so the temperature balance tilts with the resistor corner, by about +/-1.2%.
+     - Risk to drift at bcs
+     - The branch resistor is rppd (22,000 um), as the review proposed. The tilt left is under 0.2%.
+     - drift at all five corners.
+   * - 3
+     - The reference departs from the specification's temperature compensation by output lengths, and the MSB on the charging side is not a binary weight.
+     - No row
+     - The cell study showed that no output length of 1 um or more has the opposite sign, and shorter ones move with the corners (the Nagata cell study page). A linear 5-bit law cannot give both a 4% step and a 2.2 span with room for mismatch, so the MSB scales the charging side instead. Both departures are stated in the README.
+     - The cell study; trim_law.
+   * - 4
+     - The vref limit sits at the pin, while the threshold is the node inside the RC, which sees more.
+     - Risk to drift
+     - The filter's resistor is kept at 100 kohm so that the charge flowing back during a ramp moves the threshold by about 0.5 mV (-0.04% of frequency), and the RC of 0.5 us settles well inside the 15 us half period.
+     - osc frequency at tt, and drift.
+   * - 5
+     - The trim command took one count and no code, while the procedure needs the code of each count and a second count at the neighbour.
+     - No row
+     - shuteye.trim takes repeated --count and --code pairs, predicts from the first, and keeps the closer of the later ones.
+     - tests/test_trim.py.

@@ -1,4 +1,4 @@
-# Drawing functions for the shuteye core on the kit's PCells, and the layout study cell.
+# Drawing of the shuteye core on the kit's PCells
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py [-rd top=CELL] [-rd out=DIR]
 
 import math
@@ -199,45 +199,6 @@ def route_row(cell, row, nets, clearance=0.6, pitch=TRACK_PITCH, width=TRACK_WID
 
 # Passives and taps
 
-def serpentine(cell, model, segments, w, l, x, y, pitch=0.8, per_row=None):
-    """Straight resistor segments side by side, joined at alternate ends in M1.
-
-    Rows of per_row segments run right and left in turn, each row above the
-    last. Every row but the last must hold an odd count, so that it ends at
-    its top head. Returns the nodes: the first head, the middle of each join
-    and the last head. LVS merges the segments in series, so the schematic
-    holds one resistor of the summed length. At this pitch the neighbours'
-    implants and blocks merge; apart they would need 0.42 um (Sal.b).
-    """
-    params = {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}
-    ends = boxes(device(cell.layout(), model, params), METAL1)
-    per_row = per_row or segments
-    if per_row < segments and per_row % 2 == 0:
-        raise ValueError("a folded serpentine needs an odd count in each full row")
-    step = l + 1.2   # rows close enough that their implant and EXTBlock boxes merge
-
-    heads = []
-    for k in range(segments):
-        row, column = divmod(k, per_row)
-        left = x + pitch * (column if row % 2 == 0 else per_row - 1 - column)
-        bottom = y + row * step
-        place(cell, model, params, left, bottom)
-        heads.append([(left + box.center().x, bottom + box.center().y) for box in ends])
-
-    nodes, side = [heads[0][0]], 1
-    for k in range(segments - 1):
-        (x1, y1), (x2, y2) = heads[k][side], heads[k + 1][side if (k + 1) % per_row else 0]
-        if (k + 1) % per_row:
-            wire(cell, METAL1, [(x1, y1), (x2, y1)], ends[side].height())
-            side = 1 - side
-        else:
-            wire(cell, METAL1, [(x1, y1), (x1, y2)], ends[0].width())
-            side = 1
-        nodes.append(((x1 + x2) / 2, (y1 + y2) / 2))
-    nodes.append(heads[-1][side])
-    return nodes
-
-
 def guard_ring(cell, x1, y1, x2, y2, kind, width=0.6, pitch=0.4, bars=()):
     """Tap ring of Activ, contacts and M1 around the box; kind 'p' ties the substrate, 'n' an NWell.
 
@@ -286,100 +247,6 @@ def tie(cell, x, y, size=1.0):
     """A substrate tap (ptap1); returns its centre."""
     box = place(cell, "ptap1", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
     return box.center().x, box.center().y
-
-
-# Layout study: one device of each kind that the core uses
-
-STUDY_PORTS = ["vdd", "vss", "nbias", "nout", "pbias", "pout", "vbe"]
-
-
-def drop(cell, x, y, channel, net):
-    """M1 from (x, y) down to the net's channel line, and a via onto it."""
-    wire(cell, METAL1, [(x, y), (x, channel[net])], STRIP_WIDTH)
-    via(cell, x, channel[net])
-
-
-def exit_track(cell, y, x_from, x_column, channel, net):
-    """An M2 track out across a ring, then down in M1."""
-    wire(cell, METAL2, [(x_from, y), (x_column, y)], TRACK_WIDTH)
-    via(cell, x_column, y)
-    drop(cell, x_column, y, channel, net)
-
-
-def mirror_block(cell, model, w, l, x, y, nets, rail, outputs, channel):
-    """ABBA row with dummies in its tap ring; returns the ring's outer box."""
-    row = unit_row(cell, model, "DABBAD", dict.fromkeys("DAB", (w, l)), x, y)
-    route_row(cell, row, nets)
-    box = row.extent().enlarged(0.8, 0.8)
-    ring = guard_ring(cell, box.left, box.bottom, box.right, box.top, "p" if model == "sg13_hv_nmos" else "n")
-
-    # The rail's track lands on the ring, which then drops to the channel.
-    track = row.above[rail]
-    wire(cell, METAL2, [(ring.left + 0.3, track), (row.left, track)], TRACK_WIDTH)
-    via(cell, ring.left + 0.3, track)
-    drop(cell, ring.left + 1.0, ring.bottom + 0.3, channel, rail)
-    for k, net in enumerate(outputs):
-        exit_track(cell, row.above[net], row.left, ring.left - 0.6 - 0.8 * k, channel, net)
-    return ring
-
-
-def study(layout):
-    cell = layout.create_cell("layout_study")
-    channel = {net: -1.0 - k * TRACK_PITCH for k, net in enumerate(STUDY_PORTS)}
-
-    # NMOS and PMOS mirrors
-    ring = mirror_block(cell, "sg13_hv_nmos", 2.0, 1.5, 4.0, 4.5,
-                        {"A": ("nbias", "nbias", "vss"), "B": ("nout", "nbias", "vss"), "D": ("vss", "vss", "vss")},
-                        "vss", ["nbias", "nout"], channel)
-    ring = mirror_block(cell, "sg13_hv_pmos", 1.0, 10.0, ring.right + 5.0, 4.5,
-                        {"A": ("pbias", "pbias", "vdd"), "B": ("pout", "pbias", "vdd"), "D": ("vdd", "vdd", "vdd")},
-                        "vdd", ["pbias", "pout"], channel)
-    right = ring.right + 0.5
-
-    # rhigh, four equal segments, vdd to nbias
-    x = right + 3.0
-    drop(cell, *tie(cell, x - 2.0, 1.0), channel, "vss")
-    nodes = serpentine(cell, "rhigh", 4, 0.5, 20.0, x, 2.0)
-    first, last = nodes[0], nodes[-1]
-    drop(cell, *first, channel, "vdd")
-    drop(cell, *last, channel, "nbias")
-
-    # rppd, one PCell with three bends, pbias to vbe
-    x = last[0] + 4.0
-    drop(cell, *tie(cell, x - 2.0, 1.0), channel, "vss")
-    params = {"w": "0.5u", "l": "10u", "b": "3", "ps": "0.18u"}
-    place(cell, "rppd", params, x, 2.0)
-    heads = boxes(device(layout, "rppd", params), METAL1)
-    drop(cell, x + heads[0].center().x, 2.0 + heads[0].center().y, channel, "pbias")
-    drop(cell, x + heads[-1].center().x, 2.0 + heads[-1].center().y, channel, "vbe")
-
-    # vertical PNP, emitter on vbe, base bridged to the collector ring on vss
-    x, y = x + heads[-1].right + 6.0, 5.0
-    place(cell, "pnpMPA", {"w": "0.7u", "l": "2u"}, x, y)
-    rect(cell, METAL1, x + 1.0, y - 0.2, x + 2.2, y + 0.2)
-    via(cell, x, y)
-    wire(cell, METAL2, [(x, y), (x - 3.5, y)], TRACK_WIDTH)
-    via(cell, x - 3.5, y)
-    drop(cell, x - 3.5, y, channel, "vbe")
-    drop(cell, x, y - 2.8, channel, "vss")
-
-    # MIM capacitor, top plate on pout, bottom plate on vss
-    # Each plate leaves the MIM on a tab of its own metal to a via stack down to M1.
-    x, y = x + 6.0, 3.0
-    place(cell, "cmim", {"w": "10u", "l": "10u"}, x, y)
-    rect(cell, METAL5, x + 1.0, y - 3.0, x + 3.0, y)
-    via(cell, x + 2.0, y - 2.0, "Metal1", "Metal5", 2, 2)
-    drop(cell, x + 2.0, y - 2.0, channel, "vss")
-    rect(cell, TOP_METAL1, x + 9.0, y + 4.0, x + 14.0, y + 6.0)
-    via(cell, x + 13.0, y + 5.0, "Metal1", "TopMetal1", 2, 2)
-    drop(cell, x + 13.0, y + 5.0, channel, "pout")
-    right = x + 15.0
-
-    # channel and ports
-    for net, y in channel.items():
-        wire(cell, METAL2, [(-1.0, y), (right, y)], TRACK_WIDTH)
-        label(cell, net, -0.8, y)
-    return cell
 
 
 # Shuteye core
@@ -863,7 +730,7 @@ def core(layout):
     return top
 
 
-CELLS = {"layout_study": study, "shuteye_core": core}
+CELLS = {"shuteye_core": core}
 
 
 def main():

@@ -8,13 +8,17 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 **Cascode bias.** A diode stack fed straight from rhigh needs about 200 Mohm for 10 nA. A small Nagata cell on tap 2 drives a PMOS mirror into two stacked diodes instead, for about 5 nA, and its current follows the reference so the cascode gate does not follow vdd.
 
-**Temperature, rhigh ladder.** The flat sum follows n VT over the ladder resistance, so rhigh's negative temperature coefficient doubled the rise to +74% from -20 to 70 C. The ladder is now rppd, which gives +38%. This is still far outside the drift limit and is open.
+**Temperature, rhigh ladder.** The flat sum follows n VT over the ladder resistance, so rhigh's negative temperature coefficient doubled the rise to +74% from -20 to 70 C. The ladder is now rppd, which gives +38%. The rest is cancelled by a second branch, below.
 
 **Temperature, short outputs.** Output devices shorter than M1 have a temperature-fixed point, but it comes from the threshold difference against M1, which grows with temperature and moves with the corners (weight 1.3 to 5.6 over the corners at 0.45 um). These were rejected.
 
 **Temperature, matched cells in moderate inversion.** With M1 and the outputs both 0.3/10, the threshold cancels between them, and a sum that is flat over supply still rose by 26 to 37% from -20 to 70 C. Dropped.
 
-**Temperature, threshold branch.** A second branch now cancels the rise. A 0.3/10 NMOS follower, biased from the cascode's diode stack, leaves about 0.27 V across 4.5 Mohm of rhigh, and that current falls as temperature rises. The Nagata sum is scaled down to about 38% of iref, so the two slopes cancel. At code 16 and 3.0 V the charging current now moves by 1.2% from -20 to 70 C at tt, 2.6% at ss and 3.1% at ff (schematic, ref_temp bench), and the supply change stays under 1% at every corner (ref_supply bench). The follower carries one threshold, so the current follows the MOS corner more than before. With the lock's corners, where the resistor corner acts the other way, it is 35.1, 37.9 and 41.8 nA at ss, tt and ff at 27 C (ref_temp), which the trim covers. The cascode bias now comes from replica cells at L = 10 um on the same taps, so the stack current is flat over supply.
+**Temperature, threshold branch.** A second branch cancelled the rise: a 0.3/10 NMOS follower on two stacked NMOS diodes left about 0.27 V across 4.5 Mohm of rhigh, and that current fell as temperature rose. It brought the charging current's change from -20 to 70 C to 1.2 to 3.1% at the corners (ref_temp), but the drop was one NMOS threshold, so the current followed the MOS corner by about 9%, and the locked corners paired that with a resistor corner that cancelled it. Where the corners cross, ss with bcs passives ran at 42.1 kHz and ff with wcs at 20.9 kHz at code 16, and after trim at ff the frequency fell monotonically from +2.2% to -3.5% over temperature. The branch was replaced.
+
+**Temperature, VEB branch.** The bottom diode of the stack is now a pnpMPA, and the follower runs at about 25 times the current density of the NMOS diode above it, so its source sits at VEB less a few VT and no threshold is left in the drop (about 0.5 V). With the branch resistor in rhigh the balance tilted with the resistor corner, since the sum follows the rppd ladder (+/-10%) and the branch followed rhigh (+/-25%): a mix of 5.3 Mohm of rhigh and 5.6 Mohm of rppd left +1.5% at ss against -2.0% at ff from -20 to 70 C. With the branch resistor all rppd (22,000 um, about 11.7 Mohm) both parts follow one resistor corner, and the reference current changes by 0.25 to 0.41% from -20 to 70 C at every corner and crossing, and by under 0.35% from 2.2 to 3.6 V (reference alone, schematic, study decks not kept). The sum now carries about 57% of iref. The MOS corner has almost left the current: ss with wcs passives and ff with wcs give 82.7 and 82.2 nA, ff with bcs and ss with bcs 100.7 and 101.3 nA, against 90.8 nA at tt.
+
+**Refit of the sum.** M1 went from 7/1.5 to 14/3 um for matching, and the outputs to L = 3 um with 1.35 times the width scaled for the new M1, which moved the supply flatness of the sum to 1.7 to 3%. The four tap resistances and four output widths were refitted together by a simplex search over the supply sweep at tt, ss and ff each at its own temperature, at both crossings, and at tt cold and hot. The worst change from 2.2 to 3.6 V went from 1.6% to 0.13% (reference alone, schematic).
 
 **Output widths below 1.65 um.** Scaling the output widths to 0.9 to 2 um made the sum rise 3.9% over supply, through the narrow-width term of the threshold. Scaling through M1's width instead keeps the outputs at 1.65 um or more. Widening every device three times for matching moved the peaks and broke the supply flatness (3%), so the sizes stay as fitted.
 
@@ -28,11 +32,23 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 **Operating point.** At nA levels the operating point of the mirror needs gmin stepping, which cost about 2 s for each point of a DC sweep. With gmin at 1e-15 S and abstol at 1e-14 A the sweep runs in seconds.
 
+**Trim law at its limits.** With U(k) = 51 + 2 (31 - k) diode units and f proportional to 1/U(k), the top step was 3.92% and the span 2.216, and any linear law on one side of the mirror gives a span of at most 1 + 31 times its largest step. With 0.5/5 um units at about 8% current sigma, over mismatch most parts had a step above 4% and a quarter a span under 2.2. The diode side now has four bits on a base of 59 units, and the MSB adds 15 units to the 28 of each charging output. Nominal steps are 3.39% at most, the step from code 15 to 16 is 1.81%, and the span is 2.317. Units are 1/10 um (about 4.2% sigma each). The comparators' tail, second stage and clamp bias take the same split on the switched line vbcm, so their delay follows the charging current across the MSB.
+
+**First count of charging units.** The charging units were first scaled from the old figure of 29.08 kHz, but the new reference sinks 90.8 nA, not about 80, and f(16) came out at 37.2 kHz. With 43 units at code 16 it is 33.44 kHz on the schematic, near the centre of the reach window.
+
+**Base of 58 or 60.** Against 43 units at code 16, a base of 58 leaves the step from 15 to 16 at 1.2% with about 3% of parts non-monotonic there, and a base of 60 puts it at 2.4% with its mismatch tail past 4% (unit-sigma estimate, not simulated). 59 was kept.
+
+**MSB step of the oscillator.** The comparator bias splits only in whole units (38 into 25 and 13, and 4 into 3 and 1), against 43/28 for the charging current, so td is a little longer at code 16 than at 15. The step from 15 to 16 is 1.63% on the whole oscillator against 1.81% ideal, which is accepted.
+
 ## Comparator and latch
 
 **Delay that does not scale.** With a plain mirror load the first-stage output fell to vss between crossings and had to climb about 0.6 V to the gain device's threshold, which moves with ln(Ich). That left about 100 ns of delay that did not scale with the charging current. A clamp now holds the node about 150 mV under the threshold, from replica diodes on four bias units, and the fixed part is about 20 ns.
 
 **Latch crowbar.** Falling edges of 100 to 200 ns into the NAND latch cost about 1.4 pC per edge (80 nA at tt). The gain device is now cascoded, which brings the edge to about 60 ns, and the latch's input NMOS are 0.3/3, so the latch draws 17 nA at tt.
+
+**Start-up lock.** With en rising while vref was still 0 V, both comparator outputs stayed low, the latch sat at q = qb = 1, and rsta was built from qb, so both capacitors were released, charged to vdd, and clk stopped at every corner. Both resets now come from q, rsta through an inverter, so exactly one capacitor is held at any time.
+
+**Kickback onto vref.** At each reset the ramp snaps to 0 V and the input pair pulls about 40 fC off vref, a 108 mV dip at the pin that recovered in about 0.3 us (tt). A first filter of 1 Mohm and 2 pF cut the dip at the pin to 1.1 mV, but the same charge flowed back as about 2.4 nA during the next ramp and lifted the threshold by 2.9 mV, -0.42% of frequency. 100 kohm of rhigh and 5 pF leave 2.9 mV at the pin and +0.5 mV on the threshold, -0.04% of frequency.
 
 ## Testbenches and ngspice
 
@@ -49,3 +65,33 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 **alterparam and reset.** In a .control loop, `reset` after `alterparam` sets the temperature back to its default. Set `option temp` after each `reset`.
 
 **ngspice control language.** `$tag.txt` is read as a variable named tag.txt, so write `{$tag}.txt`. List words such as 0p45 are read as numbers, so labels start with a letter. `meas` in a .control block prints its own `name = value` line.
+
+**Operating point over mismatch.** A 30-sample mismatch run of osc at tt lost 3 runs, whose operating point turned to NaN in every stepping method. gmin and abstol made no difference, while any small change to the circuit or the Newton path (noopiter, no .ic on q, the mismatch of any one block switched off) let the same sample run, so the cause was not in one device of the IP. It was the clock load: the four sg13g2_dfrbp_1 flip-flops had RESET_B tied high, so their slave latches left the operating point a choice of states. With each slave latch started at 0 by .ic, all 30 samples of the first build's circuit ran (operating point and the first 30 us, study decks not kept). An .ic on Q alone left one sample failing, since Q does not drive the latch.
+
+**Breakpoints and the PNP.** Holding the flip-flops in reset through the operating point and releasing them at 1 us also cured the operating point, but the release was a breakpoint, and at -20 C the drift runs then stopped with 'timestep too small' at the pnpMPA of the reference, 50 ns after it (and once at the osc bench's stop at 0.2 ms). A tighter vntol (1e-7 V) let four such runs finish but not a fifth, so the release was dropped for the .ic above, and vntol stays at 1e-7 V in the configuration. The decks that ramp the supply from 0 V failed at -20 C with the flip-flops in reset as well, so they load clk with the 12 fF of four clock pins.
+
+**Supply ramp with vddl.** Ramping vddl with vdd stopped with 'timestep too small' at ss, 62 us in, as a slow clk edge reached the flip-flops. The start-up decks keep vddl up from the start and ramp vdd only.
+
+**Start-up cases in one deck.** The supply-ramp cases failed when run after another case in the same deck, through alter or after reset, so each case has its own deck.
+
+**Run time of the osc bench.** Each clk edge costs about 230 time steps, and the 100 ns step limit also capped every step along the ramps. The window now starts at 0.05 ms, since the bench starts enabled with its bias solved at the operating point, and the run stops half a period after the ninth rise, with a step limit of 1 us. On the schematic the frequency moved by +0.0024% and the run went from 259 s to 55 s. The row osc_window keeps the two halves of the window within 0.01% of each other.
+
+**Extracted core run time.** Magic's netlist of the first drawing held 505 unit transistors, 1058 resistor segments and about 7,800 capacitors, and ngspice's default solver did not finish its operating point in 10 minutes. With KLU it ran, but osc took 5.3 minutes at tt against about 1 minute for the schematic. Two changes brought it back: the resistors became bent PCells (see Layout), and the benches simulate the extracted netlist with parallel unit transistors merged into m= devices (layout/merge_units.py), which keeps every capacitor and each group's total mismatch. osc now takes 53 s at tt on the extracted core.
+
+## Layout
+
+**PNP base left open.** The base bridge of the pnpMPA ended at 2.2 um, short of the collector ring at 2.4 um, and LVS reported that port vss lacked a pnpMPA base. The bridge now runs to 2.6 um.
+
+**Ring contacts past the corner.** Contacts placed at multiples of a snapped step ran past the corner of long ring sides (Cnt.g, Cnt.h, M1.c, Cnt.b). Each position is now snapped on its own.
+
+**Metal2 in via stacks.** A Metal1 to Metal3 stack holds only 0.29 x 0.2 um of Metal2, which fails M2.d (0.144 um2). Every such stack gets a 0.4 um square of Metal2.
+
+**Latch-up in the PMOS array.** A ring around the array's edge alone failed LU.a across its middle, and separate rings per row 4 um apart failed NW.b. One ring with a tap bar between rows passes both.
+
+**Implants of neighbouring units.** PMOS units 0.5 um apart failed pSD.b between the PCells' own pSD boxes, and 0.6 um apart TGO.e between their ThickGateOx boxes. One pSD box and one ThickGateOx box over each row fix both. rhigh segments at 1.2 um pitch failed EXTB.b and Sal.b, and at 0.8 um pitch the implants merge and pass.
+
+**Resistors as straight segments.** Drawn as straight segments joined in Metal1, each rppd segment added about 140 ohm of contact heads, so the drawn ladder came out 2.5% high and the extracted charging current 2.4% below the schematic's. The extraction also held 1058 resistor devices and about 7,800 capacitors. The three resistors are now bent PCells (one for the feed, one for each ladder part, two for the branch), whose legs have no heads between them. The extraction holds 7 resistors and 671 capacitors, and the charging current at tt is 0.6% below the schematic's (core row of signoff/core.toml).
+
+**Bent resistors in LVS.** LVS compares a bent resistor by its total length within 1%, so a schematic that kept an earlier split into legs and bends still matched a redrawn layout 0.6% away. The split was caught by reading the extracted netlist, and the schematic now gives each piece's l and b as drawn.
+
+**Wiring on the charging outputs.** The drawn core puts about 75 fF of wiring on each charging output, against the 10 fF wire load of the schematic and the 1 pF timing capacitor. This moves f(16) at tt from 33.44 kHz (schematic) to 32.13 kHz (extracted, osc bench). Spreading the cascodes through every row of the array had given about 250 fF, so they are grouped by drain in short rows of their own.
