@@ -49,23 +49,13 @@ xwclk clk 0 cparasitic c=20f
 
 .control
 * With the bias solved at the operating point, the period is final from the
-* first cycles, so the window begins at 0.05 ms. window_change_pct compares
-* its two halves to keep that true. The run stops at 0.2 ms to take the first
-* period of the window, then goes on to half a period past its ninth rise, so
-* the 0.75 ms of the tran line is only a bound (eight periods down to
-* 13 kHz). The 1 us step limit only thins the points along the ramps.
-stop when time > 0.2m
-tran 100n 0.75m 0 1u
+* first cycles, so the window of eight periods begins at 0.05 ms.
+* window_change_pct compares its two halves to keep that true. A run of
+* 0.55 ms holds the window down to 18 kHz, and below that the measures fail.
+* The 1 us step limit only thins the points along the ramps.
+tran 100n 0.55m 0 1u
 let half = v(vddl)[0]/2
 meas tran t_first when v(clk)=$&half rise=1 td=0.05m
-meas tran t_second when v(clk)=$&half rise=2 td=0.05m
-let t_stop = t_first + 8.5*(t_second - t_first)
-
-* delete also drops the .save entries, which no longer matters in a run
-* that has begun
-delete all
-stop when time > $&t_stop
-resume
 meas tran t_middle when v(clk)=$&half rise=5 td=0.05m
 meas tran t_last when v(clk)=$&half rise=9 td=0.05m
 meas tran clk_avg avg v(clk) from=$&t_first to=$&t_last

@@ -46,7 +46,7 @@ The plan was reviewed twice before transistor work, by reading the specification
      - Delay that does not scale with Ich compresses the span, and a one-shot code prediction can land 2% off while its neighbour would pass.
      - Breaks trim_reach
      - A clamp on the comparator's first stage leaves about 20 ns of fixed delay. The trim procedure counts again at the predicted code and its neighbour across the target and keeps the closer.
-     - make span at tt on the schematic (span 2.213, fixed delay 0.10 unit). The drift bench runs the procedure. tests/test_trim.py.
+     - make span at tt on the schematic (span 2.307 against 2.317 for the ideal law, fixed delay 0.48% of the mid-code period). The drift bench runs the procedure. tests/test_trim.py.
    * - 8
      - A stopped or slow oscillator, or en dropped mid-count, leaves sdo_valid low and the tester waiting. An abort mid-shift leaves a stale count.
      - Breaks the test mode

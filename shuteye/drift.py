@@ -17,10 +17,8 @@ SUPPLIES = (2.2, 3.0, 3.6)
 TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
 JOBS = 3
 
-# Each run here stops after its eight periods as the osc bench does, and keeps
-# 1.0 ms with the 100 ns step only as the bound of its tran line, because the
-# step retries below edit the line "tran 100n 1.0m".
-OSC_WINDOW = (("tran 100n 0.75m 0 1u", "tran 100n 1.0m"),)
+# The tran line of benches/osc.sp, which the step retries below edit
+OSC_TRAN = "tran 100n 0.55m 0 1u"
 
 # A run that stops on a failed operating point or 'timestep too small' is
 # repeated with other Newton and time-step settings. Each attempt simulates
@@ -30,8 +28,8 @@ RETRIES = (
     (".option noopiter", ""),
     (".option noopiter vntol=1e-7", ""),
     (".option vntol=1e-7", ""),
-    ("", " 0 50n"),
-    (".option noopiter", " 0 50n"),
+    ("", "tran 100n 0.55m 0 50n"),
+    (".option noopiter", "tran 100n 0.55m 0 50n"),
 )
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -81,10 +79,8 @@ def _body(root):
             continue
         body.append(line)
     text = "\n".join(body)
-    for old, new in OSC_WINDOW:
-        if old not in text:
-            raise BenchError(f"benches/osc.sp has no '{old}' to shorten")
-        text = text.replace(old, new)
+    if OSC_TRAN not in text:
+        raise BenchError(f"benches/osc.sp has no '{OSC_TRAN}'")
     return text
 
 
@@ -124,7 +120,7 @@ def simulate(folder, code, vdd, temp):
             f".include {root / 'circuits/shuteye_osc.spice'}",
             f".temp {temp}",
             f".param vdd={vdd} vddl={vddl} code={code}",
-            body.replace("tran 100n 1.0m", "tran 100n 1.0m" + step),
+            body.replace(OSC_TRAN, step) if step else body,
             ".end",
             "",
         ])
