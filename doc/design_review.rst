@@ -119,7 +119,7 @@ The first build, every block as schematic, was read by a reviewer who had no par
      - 0.5/5 um mirror units near 1 nA have about 8% current sigma, so the top step was 3.91 +/- 0.22% and the span 2.213 +/- 0.018 against 4% and 2.2.
      - Risk to trim step and span
      - Four diode-side bits on a base of 59 units and the MSB on the charging side (28 + 15 units), with 1/10 um units. Nominal largest step 3.39%, span 2.317.
-     - trim_law over the 8 mismatch samples at every corner (rows trim_law_step and trim_law_span).
+     - trim_law over the 8 mismatch samples at tt in CI (rows trim_law_step and trim_law_span), and at the other corners once outside CI on the schematic core.
    * - 14
      - A model that takes C from the MIM alone runs about 2.6% fast, since the ramp node carries about 26 fF more.
      - Breaks model agreement

@@ -1,19 +1,19 @@
 # shuteye-clock
 
-shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws well under 1.5 uA. Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
+shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws well under 1.5 uA. Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, filtered inside the IP, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
 
 ```
  vdd 2.2..3.6 V     en, trim[4:0]
    |                    |
  +-v--------------------v-------------------+
  | shuteye_core                             |
- |  nagata_ref --> trim_mirror              |--vbp, vbc--> comparators
+ |  nagata_ref --> trim_mirror              |--vbp, vbc, vbcm--> comparators
  +----------------------+----------+--------+
                        icha       ichb
                         |          |
           timing_cap A -+          +- timing_cap B  <-- rsta, rstb
                         |          |
- vref 0.6 V ----> comparator A   comparator B
+ vref 0.6 V --> vref_filter --> comparator A   comparator B
                         | set_n    | reset_n
                         +-> sr_latch <-+--> rsta, rstb
                                | q
@@ -21,30 +21,53 @@ shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of 
                                | clk
 ```
 
+## Design
+
+The reference sums five Nagata cells on the taps of one rppd ladder, fed from vdd through 27 Mohm of rhigh, so the sum is flat over supply. That sum rises with temperature as n VT does, and it carries about 57% of the reference current. The rest comes from a VEB branch: an NMOS follower on a pnpMPA and an NMOS diode leaves about 0.5 V, VEB less a few VT, across 22,000 um of rppd, and that current falls with temperature. The two are weighted so that the slopes cancel, and since both follow rppd, the balance holds at every resistor corner. The specification asks for the temperature compensation to come from the choice of output lengths. The cell study (doc/nagata_cell.md) showed that no output of 1 um or longer has a temperature coefficient of the other sign, and that shorter outputs move with the MOS corner by up to 2.3 times, so the compensation comes from the VEB branch instead.
+
+The trim mirror takes the reference current into its diode side, a base of 59 units and four groups of 2, 4, 8 and 16 units on trim0 to trim3 that are on while their bit is low. The MSB, trim4, adds 15 units to the 28 of each charging output, and the same split to the comparators' bias through the switched line vbcm, so their delay keeps scaling with the charging current. The frequency is proportional to N(k)/U(k) and rises with the code:
+
+| Code | Diode units U | Charging units N | Frequency, relative to code 16 |
+|---|---|---|---|
+| 0 | 89 | 28 | 0.651 |
+| 15 | 59 | 28 | 0.982 |
+| 16 | 89 | 43 | 1 |
+| 31 | 59 | 43 | 1.508 |
+
+The largest step is 2/59 = 3.39%, the step from 15 to 16 is 1.81%, and the span is 2.317 in the ideal. A linear 5-bit law on one side of the mirror cannot meet a 4% step and a 2.2 span with room for mismatch (it gives a span of at most 1 + 31 times its step), which is why the MSB acts on the charging side.
+
+The drawn core (nagata_ref and trim_mirror) is laid out by layout/core.py on the kit's PCells and described in doc/core_layout.md. Every bench simulates it extracted.
+
 ## Results
 
-All figures below come from the schematic with estimated wire loads, in ngspice with the kit's corner models. Nothing is extracted yet, and the Verilog-A model and the test-mode logic are not built. Each figure names the run that made it. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs) and ff (3.6 V, 70 C, bcs). The drift bench trims at 3.0 V and 27 C with each corner's process and then sweeps five temperatures and three supplies itself.
+The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run on a clean clone (22 minutes for the whole of CI on 8 cores), unless the Run column says otherwise. The core (nagata_ref and trim_mirror) is drawn and extracted, with its unit transistors merged, and the other blocks are schematics with estimated wire loads, in ngspice with the kit's corner models. The Verilog-A model and the test-mode logic are not built yet. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs), ff (3.6 V, 70 C, bcs), and the crossings ss_bcs (ss transistors with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs, 3.6 V, 70 C). The drift bench trims at 3.0 V and 27 C with each corner's process, then sweeps five temperatures and three supplies itself.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Frequency at code 16 (kHz) | 29.08 | 24.26 | 34.15 | 26.2 to 39.3 at tt | osc |
-| Duty cycle (%) | 50.02 | 50.01 | 50.04 | | osc |
-| Total supply current (uA) | 0.384 | 0.292 | 0.597 | 1.5 at tt (stretch 0.8) | osc |
-| Trim code kept by the procedure | 21 | 26 | 13 | | drift |
-| Error after trim at 3.0 V, 27 C (%) | 1.23 | 0.63 | 0.49 | 2 | drift |
-| Drift after trim, -20 to 70 C, 2.2 to 3.6 V (%) | 2.01 | 1.66 | 3.51 | 4 (stretch 2) | drift |
-| Reference change, 2.2 to 3.6 V (%) | 0.74 | 0.47 | 0.92 | 2 | ref_supply |
-| Same, worst of 8 mismatch samples (%) | 1.59 | | | 2 | ref_supply, 8 samples |
-| Charging current change, -20 to 70 C at 3.0 V (%) | 1.23 | 2.61 | 3.08 | | ref_temp |
-| Period error 1 ms after enable (%) | 0.0007 | < 1e-6 | < 1e-6 | 2 | settle |
-| Comparator delay at 2.2 / 3.6 V (us) | 0.868 / 0.907 | | | | comparator |
-| Frequency at codes 0 / 31 (kHz), span | 20.85 / 46.15, 2.213 | | | span 2.2 (model row) | make span |
+| Figure | tt | ss | ff | ss_bcs | ff_wcs | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Frequency at code 16 (kHz) | 32.13 | 27.13 | 39.04 | 39.87 | 26.59 | 26.2 to 39.3 at tt | osc |
+| Duty cycle (%) | 50.03 | 50.02 | 50.04 | 50.03 | 50.03 | | osc |
+| Total supply current (uA) | 0.412 | 0.317 | 0.637 | 0.409 | 0.497 | 1.5 at tt (stretch 0.8) | osc |
+| vref disturbance at the pin (mV) | 2.87 | 2.22 | 3.69 | 3.56 | 2.38 | 10 (own row) | osc |
+| Trim code kept by the procedure | 17 | 24 | 10 | 10 | 24 | | drift |
+| Error after trim at 3.0 V, 27 C (%) | 0.28 | 0.25 | 0.49 | 0.95 | 0.69 | 2 | drift |
+| Drift after trim, -20 to 70 C, 2.2 to 3.6 V (%) | 1.40 | 1.11 | 1.43 | 1.27 | 1.43 | 4 (stretch 2) | drift |
+| Reference change, 2.2 to 3.6 V (%) | 0.15 | 0.13 | 0.45 | 0.18 | 0.34 | 2 | ref_supply |
+| Same, worst of 8 mismatch samples (%) | 0.77 | | | | | 2 | ref_supply, 8 samples |
+| Period error 1 ms after enable (%) | < 1e-6 | < 1e-6 | 0.003 | 0.002 | 0.0007 | 2 | settle |
+| Start-up, vref 100 us after en (kHz) | 32.13 | 27.12 | 39.04 | 39.86 | 26.58 | 16.4 to 65.5 (own row) | startup |
+| Start-up, vdd ramped with en tied to it (kHz) | 32.13 | 27.13 | 39.04 | 39.87 | 26.59 | 16.4 to 65.5 (own row) | startup_supply |
+| Start-up, vdd ramp, then vref (kHz) | 32.13 | 27.13 | 39.05 | 39.87 | 26.59 | 16.4 to 65.5 (own row) | startup_supply_vref |
+| Largest trim step of the core, worst of 8 samples (%) | 3.47 | | | | | 4 (own row) | trim_law, 8 samples |
+| Trim span of the core, least of 8 samples | 2.292 | | | | | 2.2 (own row) | trim_law, 8 samples |
+| Charging current at code 16, core alone (nA) | 43.62 | 39.78 | 48.77 | | | 34 to 56 (own row) | core, signoff/core.toml |
+| Core area | 310 x 290 um (89,819 um2) | | | | | plan's target 200 x 200 um | signoff/core.toml |
+| LU.b, farthest N+ from a tie (um) | 7.37 | | | | | 20 | make lub |
 
-The supply current at tt splits into 0.376 uA from vdd and 0.009 uA from vddl. It leaves out the test-mode logic, which is not built yet.
+The supply current at tt leaves out the test-mode logic, which is not built yet. On the schematic core the same osc run gives 33.44 kHz at tt, and the extracted core runs 3.9% slower, mostly from about 75 fF of wiring on each charging output. The trim law bench was also run over the 8 samples at the other corners outside CI, on the schematic core: the worst step was 3.53% (ss) and the least span 2.281 (ff_wcs). Each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at 2.2 V, sf, fs and both crossings) is in doc/corner_study.md, with two runs that stopped and are listed in signoff/pending.
 
 ## Trim and test mode
 
-The diode side of the trim mirror holds U(k) = 51 + 2 (31 - k) units at code k, so the frequency is proportional to 1/U(k) and rises with the code. Mid trim is code 16, and the span from code 0 to code 31 is 113/51 = 2.216 in the ideal. A tester counts the 1 MHz tck over 1024 clk periods at code 16, and shuteye.trim predicts the code. The tester then counts at that code and at its neighbour across 32.768 kHz and keeps the closer one.
+A tester counts the 1 MHz tck over 1024 clk periods at code 16, and shuteye.trim predicts the code from f proportional to N(k)/U(k). The tester then counts at that code and at its neighbour across 32.768 kHz and keeps the closer one.
 
 The test-mode logic is not built yet. Its rules are fixed here so that the tester program and the logic agree:
 
@@ -59,13 +82,16 @@ The project needs `signoff`, the sign-off tool installed on the design machine. 
 ## Use
 
 ```
-make sim CORNER=tt TEMP=27 VDD=3.0   # whole oscillator: frequency, duty cycle, supply current
+make sim CORNER=tt TEMP=27 VDD=3.0   # whole oscillator, core extracted: frequency, duty cycle, supply current
+make layout extract                  # draw the core, DRC, LVS, extraction, then ref_supply and drift on it
 .ci/run                              # installs what the tests need, then runs make test
 ```
 
-`make test` runs the Python tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending. Other targets are `make nagata` (the study of one Nagata cell, which has its own page in doc), `make span` (the whole oscillator at codes 0 and 31) and `make comparator`.
+`make test` runs the Python tests, then draws and extracts the core (`make netlist`), runs `signoff run` on each configuration in signoff/, measures LU.b on the core (`make lub`), and prints signoff/pending. `make netlist` draws the core, extracts it through signoff and merges its parallel unit transistors into m= devices (layout/merge_units.py), which is the netlist that every bench of signoff/shuteye.toml simulates. Other targets are `make nagata` (the study of one Nagata cell, which has its own page in doc), `make span` (the whole oscillator at codes 0 and 31), `make comparator`, `make layout-plot` (doc/plots/core_layout.png) and `make corner-study` (each block's shortest bench at the crossings of the specification's ranges, doc/corner_study.md).
 
-`python -m shuteye.trim --count 31250 --periods 1024 --fref 1e6 --code 16` turns a tester count into a trim code.
+Two of the kit's rules are measured by the project as well. `make lub` runs layout/latchup.py, which measures LU.b as the rule reads (every part of an N+ area outside a well within 20 um of a substrate tie), because the kit's deck flags only an N+ area that touches no part of the 20 um zone. The wide-metal spacing rules that the specification names (0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside one wider than 0.39 um, 0.6 um past 10 um, 5 um on TopMetal2) are M1.e, M1.f, Mn.e, Mn.f and TM2.bR of the kit's deck with the same values, which signoff's DRC already runs, so the project writes no check of its own for them.
+
+`python -m shuteye.trim --count 31250 --periods 1024 --fref 1e6` turns a tester count at code 16 into a trim code. The later counts go in as more --count and --code pairs, for example `--count 33500 --code 16 --count 31240 --code 19 --count 31994 --code 18`, and the command prints the code to keep.
 
 ## Files
 
@@ -73,7 +99,9 @@ make sim CORNER=tt TEMP=27 VDD=3.0   # whole oscillator: frequency, duty cycle, 
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top shuteye_osc |
 | benches/ | ngspice testbenches |
-| shuteye/ | trim procedure, waveform measurements and the drift bench |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | Nagata cell study, design review table and design notes |
-| tests/ | pytest tests and the planted circuit fault |
+| layout/ | the core's drawing (core.py), the LU.b measurement, the unit merge and the layout plot |
+| shuteye/ | trim procedure, span measurement and the drift bench |
+| signoff/ | the sign-off configurations (shuteye.toml for the whole oscillator, core.toml for the drawn core), the specification's limits and the pending list |
+| scripts/ | plots, the span report and the corner study's configuration |
+| doc/ | Nagata cell study, drawn core, corner study, design review table and design notes |
+| tests/ | pytest tests, test layouts in tests/cases and the planted faults in tests/faults |

@@ -74,9 +74,11 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 **Start-up cases in one deck.** The supply-ramp cases failed when run after another case in the same deck, through alter or after reset, so each case has its own deck.
 
-**Run time of the osc bench.** Each clk edge costs about 230 time steps, and the 100 ns step limit also capped every step along the ramps. The window now starts at 0.05 ms, since the bench starts enabled with its bias solved at the operating point, and the run stops half a period after the ninth rise, with a step limit of 1 us. On the schematic the frequency moved by +0.0024% and the run went from 259 s to 55 s. The row osc_window keeps the two halves of the window within 0.01% of each other.
+**Run time of the osc bench.** Each clk edge costs about 230 time steps, and the 100 ns step limit also capped every step along the ramps. The window now starts at 0.05 ms, since the bench starts enabled with its bias solved at the operating point, and the step limit is 1 us. On the schematic the frequency moved by +0.0024%. The row osc_window keeps the two halves of the window within 0.01% of each other.
 
-**Extracted core run time.** Magic's netlist of the first drawing held 505 unit transistors, 1058 resistor segments and about 7,800 capacitors, and ngspice's default solver did not finish its operating point in 10 minutes. With KLU it ran, but osc took 5.3 minutes at tt against about 1 minute for the schematic. Two changes brought it back: the resistors became bent PCells (see Layout), and the benches simulate the extracted netlist with parallel unit transistors merged into m= devices (layout/merge_units.py), which keeps every capacitor and each group's total mismatch. osc now takes 53 s at tt on the extracted core.
+**Stop and resume.** The osc bench first stopped at 0.2 ms, read the first period, and resumed until half a period past the ninth rise. On the extracted core at ff that misplaced the last rise by 4.8 us, so the frequency read 39.97 kHz against 39.04 kHz from a plain run, and osc_window caught it at 4.7%. The drift runs used the same window. The bench now runs a fixed 0.55 ms, which holds eight periods down to 18 kHz, and the drift figures were taken again.
+
+**Extracted core run time.** Magic's netlist of the first drawing held 505 unit transistors, 1058 resistor segments and about 7,800 capacitors, and ngspice's default solver did not finish its operating point in 10 minutes. With KLU it ran, but osc took 5.3 minutes at tt against about 1 minute for the schematic. Two changes brought it back: the resistors became bent PCells (see Layout), and the benches simulate the extracted netlist with parallel unit transistors merged into m= devices (layout/merge_units.py), which keeps every capacitor and each group's total mismatch. osc took 53 s at tt on the extracted core with the stop and resume above, and takes about 1.5 minutes with the fixed run.
 
 ## Layout
 

@@ -1,0 +1,31 @@
+# Corner study
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: slow and cold at the lowest supply, fast and hot at the lowest supply, the two mixed MOS corners, and both crossings of the MOS and passive corners. The core is the drawn one, extracted with its unit transistors merged, and the other blocks are schematics. The configuration is scripts/corner_study.toml, and `make corner-study` runs it (about 42 minutes on a shared 8-core machine).
+
+| Corner | MOS | Passives | Supply | Temperature |
+|---|---|---|---|---|
+| ss_cold | ss | typical | 2.2 V | -20 C |
+| ff_hot_low | ff | typical | 2.2 V | 70 C |
+| sf | sf | typical | 3.0 V | 27 C |
+| fs | fs | typical | 3.0 V | 27 C |
+| ss_bcs | ss | bcs | 2.2 V | -20 C |
+| ff_wcs | ff | wcs | 3.6 V | 70 C |
+
+## Results
+
+| Figure | ss_cold | ff_hot_low | sf | fs | ss_bcs | ff_wcs | Bench |
+|---|---|---|---|---|---|---|---|
+| Charging current change, 2.2 to 3.6 V, code 16 (%) | 0.12 | 0.35 | 0.18 | 0.17 | 0.18 | 0.34 | ref_supply |
+| Same, worst of codes 0 and 31 (%) | 0.12 | 0.41 | 0.19 | 0.17 | 0.18 | 0.43 | ref_supply |
+| Charging current at code 16 and 3.0 V (nA) | 43.8 | 43.6 | 43.7 | 43.6 | 48.7 | 39.6 | ref_supply |
+| Largest trim step (%) | 3.390 | 3.389 | 3.390 | 3.390 | 3.390 | 3.385 | trim_law |
+| Trim span | 2.317 | 2.316 | 2.317 | 2.317 | 2.317 | 2.312 | trim_law |
+| Comparator delay at 2.2 / 3.6 V (us) | 0.724 / 0.746 | stopped | 0.853 / 0.876 | 0.853 / 0.879 | 0.626 / 0.644 | stopped | comparator |
+| Frequency after vref arrives late (kHz) | 32.61 | 31.88 | 32.10 | stopped | 39.87 | 26.58 | startup |
+
+Every run that finished meets the rows that the configuration of the oscillator holds at its own corners (reference change 2%, step 4%, span 2.2, start-up 16.4 to 65.5 kHz).
+
+## Runs that stopped
+
+- comparator at ff_hot_low and ff_wcs (70 C): the operating point of the bench, which starts with en low, failed every stepping method and the transient stopped with 'timestep too small'. The bench is not a row of the oscillator's configuration. Not mended yet, and listed in signoff/pending.
+- startup at fs: the run stopped with 'timestep too small' at the pnpMPA of the reference 0.4 us after vref's edge at 110 us. The same stop at a breakpoint was met in the drift runs at -20 C (design notes, Breakpoints and the PNP). Not mended yet, and listed in signoff/pending.
