@@ -26,8 +26,6 @@ OSC_TRAN = "tran 100n 0.55m 0 1u"
 RETRIES = (
     ("", ""),
     (".option noopiter", ""),
-    (".option noopiter vntol=1e-7", ""),
-    (".option vntol=1e-7", ""),
     ("", "tran 100n 0.55m 0 50n"),
     (".option noopiter", "tran 100n 0.55m 0 50n"),
 )

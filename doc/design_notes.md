@@ -56,7 +56,7 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 **Operating point at -20 C.** With en low almost every node is set by leakage, and the operating point at ss, 2.2 V and -20 C failed all its stepping methods. More iterations for the operating point and its source stepping (itl1 and itl6 at 500) let dynamic gmin stepping finish.
 
-**Operating point of the disabled oscillator.** Drift points often stopped in the operating point, where every node reads NaN after gmin and source stepping fail. With en low, the comparators' bias is off and most of their nodes are set by leakage alone, and the runs passed without the comparators or with an ideal current in place of the Nagata reference. Two changes fixed it. The osc bench (and the drift runs made from it) now starts with en high and solves the operating point with the latch and both capacitors held at 0 V by .ic, which gives the same steady frequency to five digits. The latch also pulls set_n and reset_n high while en is low, so the comparator outputs are defined when disabled. The settle bench still starts disabled and converges at every corner. The drift bench keeps a short list of other Newton and time-step settings (noopiter, a smaller vntol, a 50 ns step limit) for a run that still fails, and prints which run needed one.
+**Operating point of the disabled oscillator.** Drift points often stopped in the operating point, where every node reads NaN after gmin and source stepping fail. With en low, the comparators' bias is off and most of their nodes are set by leakage alone, and the runs passed without the comparators or with an ideal current in place of the Nagata reference. Two changes fixed it. The osc bench (and the drift runs made from it) now starts with en high and solves the operating point with the latch and both capacitors held at 0 V by .ic, which gives the same steady frequency to five digits. The latch also pulls set_n and reset_n high while en is low, so the comparator outputs are defined when disabled. The settle bench still starts disabled and converges at every corner. The drift bench keeps a short list of other Newton and time-step settings (noopiter, a 50 ns step limit) for a run that still fails, and prints which run needed one. No run of the last CI needed one.
 
 **Measurement window at ss.** The osc bench measured eight periods from 1.0 ms in a 1.35 ms run, which is too short at ss (20.6 kHz). The run is now 1.5 ms.
 
