@@ -8,6 +8,9 @@ xinv_p enb en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xinv_n enb en vss vss sg13_hv_nmos w=0.5u l=0.6u
 xswitch top enb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xoff nin enb vss vss sg13_hv_nmos w=0.5u l=0.6u
+* With en low the bias mirror still leaks into the stack, which then holds
+* the follower on, and the VEB branch drew about 25 nA. stack2 is pulled down.
+xoff_stack stack2 enb vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * feed, 27 Mohm for 90 nA at 3.0 V
 * One bent PCell of 172 legs for the fitted 8400 um.

@@ -603,13 +603,14 @@ def reference_blocks(layout, shared):
             "r4": ("bias", "bottom", "vss"), "r5": ("bias", "bottom", "vss"),
             "S": ("stack2", "stack2", "stack1"), "F": ("vbp", "stack2", "source"),
             "C": ("vbp", "stack2", "sum"), "N": ("enb", "en", "vss"), "O": ("nin", "enb", "vss"),
-            "D": ("vss", "vss", "vss"), "d": ("vss", "vss", "vss")}
+            "D": ("vss", "vss", "vss"), "d": ("vss", "vss", "vss"),
+            "P": ("stack2", "enb", "vss")}
     sizes = {"M": (7.0, 3.0), "1": (3.2, 3.0), "2": (3.5, 3.0), "3": (5.55, 3.0), "4": (6.95, 3.0),
              "5": (6.95, 3.0), "D": (7.0, 3.0),
              "r1": (0.85, 10.0), "r2": (1.0, 10.0), "r3": (1.65, 10.0), "r4": (2.0, 10.0), "r5": (2.0, 10.0),
              "d": (2.0, 10.0), "S": (4.0, 10.0), "F": (1.0, 10.0),
-             "C": (4.0, 1.0), "N": (0.5, 0.6), "O": (0.5, 0.6)}
-    rows = [["C", "N", "O"],
+             "C": (4.0, 1.0), "N": (0.5, 0.6), "O": (0.5, 0.6), "P": (0.5, 0.6)}
+    rows = [["C", "N", "O", "P"],
             ["d", "r4", "r2", "r1", "r3", "r5", "d", "S", "F"],
             ["D", "5", "4", "3", "2", "1", "M", "M", "1", "2", "3", "4", "5", "D"]]
     nmos = device_block(layout, "core_reference_nmos", "sg13_hv_nmos", rows, sizes, nets, shared, False)

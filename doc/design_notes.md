@@ -22,6 +22,8 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 **Output widths below 1.65 um.** Scaling the output widths to 0.9 to 2 um made the sum rise 3.9% over supply, through the narrow-width term of the threshold. Scaling through M1's width instead keeps the outputs at 1.65 um or more. Widening every device three times for matching moved the peaks and broke the supply flatness (3%), so the sizes stay as fitted.
 
+**Current with en low.** The standby bench (en falling at 50 us, current averaged from 0.2 to 0.3 ms) first read 25.9 nA on vdd at tt with the core extracted. With en low the feed is open and nin is pulled down, so the replicas stop, but the bias mirror's leakage still lifted the stack to about 0.97 V, which held the follower on, and the VEB branch drew about 25 nA through its 11.7 Mohm. A 0.5/0.6 um NMOS now pulls stack2 to vss while en is low, which turns off the follower and the cascode with it. The same run then read 0.23 nA on vdd, and the osc bench at tt was unchanged (32.125 kHz, 0.412 uA).
+
 ## Trim mirror
 
 **Trim switch on the wrong rail.** The inverters of the trim switches had their NMOS sources on vdd, so an off group's cascode gate sat at 2.9 V instead of vdd. The switch cell's vss port now goes to vss.
