@@ -1,13 +1,11 @@
 """Trim at 3.0 V and 27 C with the product procedure, then sweep supply and temperature."""
 import concurrent.futures
-import glob
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from shuteye import trim
+from shuteye import spice, trim
+from shuteye.spice import BenchError
 
 PERIODS = 1024
 FREF_HZ = 1e6
@@ -30,92 +28,18 @@ RETRIES = (
     (".option noopiter", "tran 100n 0.55m 0 50n"),
 )
 
-_FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this through signoff")
-    return value
-
-
-def _spiceinit(folder):
-    # ngspice reads .spiceinit from the folder it runs in
-    models = sorted(glob.glob(os.path.join(_environment("PDK_ROOT"),
-                                           "ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi")))
-    if not models:
-        raise BenchError("no OSDI models under PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def _header():
-    # keep the corner's models and options, set supply and temperature per run
-    kept = []
-    for line in Path(_environment("SIGNOFF_HEADER")).read_text().splitlines():
-        word = line.split()[:2]
-        if word and word[0].lower() == ".temp":
-            continue
-        if len(word) == 2 and word[0].lower() == ".param" and word[1].split("=")[0] in ("vdd", "vddl"):
-            continue
-        kept.append(line)
-    return "\n".join(kept)
-
-
-def _body(root):
-    lines = (root / "benches/osc.sp").read_text().splitlines()[1:]
-    body = []
-    for line in lines:
-        text = line.strip().lower()
-        if text.startswith(".include") or text.startswith(".param code") or text == ".end":
-            continue
-        body.append(line)
-    text = "\n".join(body)
-    if OSC_TRAN not in text:
-        raise BenchError(f"benches/osc.sp has no '{OSC_TRAN}'")
-    return text
-
-
-def _run(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = _FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    if result.returncode != 0 or "freq_khz" not in figures:
-        return None
-    frequency = float(figures["freq_khz"]) * 1e3
-    if not frequency > 0:
-        raise BenchError(f"{name}: frequency {figures['freq_khz']} kHz")
-    return frequency
-
 
 def simulate(folder, code, vdd, temp):
     """Frequency in Hz of the whole oscillator at one code, supply and temperature."""
-    root = Path.cwd()
     name = f"osc_c{code}_v{vdd:.2f}_t{temp:+.0f}"
-    stdcells = os.path.join(_environment("PDK_ROOT"),
-                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    vddl = float(_environment("SIGNOFF_VDDL"))
-    body = _body(root)
+    vddl = float(spice.environment("SIGNOFF_VDDL"))
+    body = spice.osc_circuit(OSC_TRAN)
     for attempt, (option, step) in enumerate(RETRIES):
         deck = "\n".join([
             f"shuteye-clock drift run {name}",
-            _header(),
+            spice.header(keep_supply=False),
             option,
-            f".include {_environment('SIGNOFF_NETLIST')}",
-            f".include {stdcells}",
-            f".include {root / 'circuits/shuteye_osc.spice'}",
+            *spice.osc_includes(),
             f".temp {temp}",
             f".param vdd={vdd} vddl={vddl} code={code}",
             body.replace(OSC_TRAN, step) if step else body,
@@ -123,8 +47,11 @@ def simulate(folder, code, vdd, temp):
             "",
         ])
         tag = name if attempt == 0 else f"{name}_retry{attempt}"
-        frequency = _run(folder, tag, deck)
-        if frequency is not None:
+        found = spice.run(folder, tag, deck)
+        if found is not None and "freq_khz" in found:
+            frequency = spice.number(found, "freq_khz", tag) * 1e3
+            if not frequency > 0:
+                raise BenchError(f"{tag}: frequency {found['freq_khz']} kHz")
             if attempt:
                 print(f"# {name}: finished on retry {attempt}", flush=True)
             return frequency
@@ -155,9 +82,9 @@ def procedure(run):
 
 
 def main():
-    folder = Path(_environment("SIGNOFF_DIR"))
+    folder = Path(spice.environment("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
-    _spiceinit(folder)
+    spice.spiceinit(folder)
 
     kept, trimmed = procedure(lambda code: simulate(folder, code, TRIM_VDD, TRIM_TEMP))
     error = 100 * abs(trimmed / trim.TARGET_HZ - 1)
