@@ -5,18 +5,18 @@ VDD ?= 3.0
 CONFIG := signoff/shuteye.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending nagata span comparator corner-study
+.PHONY: sim test pytest signoff pending nagata span comparator corner-study model trim-table logic reset flow
 
-sim: netlist
+sim: netlist model
 	signoff sim $(CONFIG) osc --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out build/sim
 
 test: pytest signoff lub pending
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q
 
 # every configuration, whole; SIGNOFF OPEN still exits 0
-signoff: netlist
+signoff: netlist model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -26,6 +26,31 @@ signoff: netlist
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# the oscillator's Verilog-A model
+MODEL_OSDI := build/model/shuteye_osc.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/shuteye_osc.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# code-to-frequency table of the model at one corner, parameters from the
+# block runs of the model bench there; a missed row still leaves the table
+trim-table: netlist model
+	-signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/trim-table/$(CORNER)
+	$(PYTHON) scripts/trim_table.py build/trim-table/$(CORNER)/spec/model/$(CORNER)/trim_table.csv build/trim_table_$(CORNER).csv
+
+# test-mode logic: the logic bench around the model, the reset test and the flow
+logic: model
+	$(PYTHON) -m shuteye.logic build/logic
+
+reset:
+	$(PYTHON) -m shuteye.reset build/reset
+
+flow:
+	$(PYTHON) -m shuteye.flow build/flow
 
 # one Nagata cell at three corners, and its two plots
 nagata:
@@ -58,7 +83,7 @@ netlist: layout
 
 # DRC, LVS, extraction and the core's row, then the extracted reference
 # and drift runs at every corner of the specification and both crossings
-extract: netlist
+extract: netlist model
 	signoff run -j 2 signoff/core.toml
 	-signoff sim $(CONFIG) ref_supply --corner tt,ss,ff,ss_bcs,ff_wcs --out build/extract/ref_supply
 	-signoff sim $(CONFIG) drift --corner tt,ss,ff,ss_bcs,ff_wcs --out build/extract/drift

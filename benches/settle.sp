@@ -38,6 +38,9 @@ let t_check = t_en + 1m
 let t_mid = t_en + 1.4m
 let t_end = t_en + 1.8m
 
+* first edges after en, for the start-up time and the first period
+meas tran t_start when v(clk)=$&half rise=1 td=$&t_en
+meas tran t_second when v(clk)=$&half rise=2 td=$&t_en
 * period that follows 1 ms after the edge, and two late periods
 meas tran t_a0 when v(clk)=$&half rise=1 td=$&t_check
 meas tran t_a1 when v(clk)=$&half rise=2 td=$&t_check
@@ -52,7 +55,11 @@ let error = 100*abs(period_1ms - period_final)/period_final
 let late_change = 100*abs(period_mid - period_final)/period_final
 let p1 = 1e6*period_1ms
 let pf = 1e6*period_final
+let start = 1e6*(t_start - t_en)
+let first_error = 100*abs(t_second - t_start - period_final)/period_final
 echo "error_pct = $&error"
+echo "start_us = $&start"
+echo "first_period_error_pct = $&first_error"
 echo "late_change_pct = $&late_change"
 echo "period_1ms_us = $&p1"
 echo "period_final_us = $&pf"

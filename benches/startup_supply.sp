@@ -21,5 +21,10 @@ meas tran t_first when v(clk)=$&half rise=1 td=0.28m
 meas tran t_last when v(clk)=$&half rise=5 td=0.28m
 let freq = 4/(t_last - t_first)/1e3
 echo "freq_khz = $&freq"
+
+* first clk edge from the start of the supply ramp
+meas tran t_start when v(clk)=$&half rise=1
+let start = 1e6*t_start
+echo "start_us = $&start"
 .endc
 .end
