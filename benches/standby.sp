@@ -35,14 +35,17 @@ rref vref_src vref 100k
 xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
 
 * clk load: four flip-flop clock pins and a wire
+* The load has its own supply, so that vddl carries only the IP's leakage.
+* At ff and 70 C the four flip-flops alone leak about 75 nA.
+vload vload 0 {vddl}
 * Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
 * leave the operating point a choice of states, and it failed in about one
 * mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
 * after which the nA-level PNP of the reference stopped it at -20 C.
-xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
-xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
-xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
-xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
+xff1 q1 qn1 clk qn1 vload vload 0 sg13g2_dfrbp_1
+xff2 q2 qn2 clk qn2 vload vload 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 vload vload 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 vload vload 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
 
 .save v(clk) v(en) i(vdd) i(vddl)
