@@ -5,7 +5,7 @@ VDD ?= 3.0
 CONFIG := signoff/shuteye.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending nagata span comparator corner-study model trim-table logic reset flow
+.PHONY: sim test pytest signoff pending nagata span comparator corner-study model trim-table logic reset flow jitter datasheet-plots
 
 sim: netlist model
 	signoff sim $(CONFIG) osc --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out build/sim
@@ -51,6 +51,14 @@ reset:
 
 flow:
 	$(PYTHON) -m shuteye.flow build/flow
+
+# clock jitter, an estimate from .noise at one corner
+jitter: netlist model
+	signoff sim $(CONFIG) jitter --corner $(CORNER) --out build/jitter
+
+# the datasheet's curves from the drift and model runs of the last make test
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/shuteye/spec doc/plots
 
 # one Nagata cell at three corners, and its two plots
 nagata:

@@ -38,6 +38,8 @@ The largest step is 2/59 = 3.39%, the step from 15 to 16 is 1.81%, and the span 
 
 The drawn core (nagata_ref and trim_mirror) is laid out by layout/core.py on the kit's PCells and described in doc/core_layout.md. Every bench simulates it extracted.
 
+The behavioural model (model/shuteye_osc.va, compiled by OpenVAF) has the IP's pins. Two ramps charge an effective capacitance with the charging current of the selected code, a comparator 1 mV wide compares each with vref, a lag of three stages gives the full delay from a crossing to the other ramp's release, and the latch is a bistable state with stable points at 0 and 1. So the model has no events, and it runs in ngspice or any simulator that loads OSDI. Its parameters come from block runs that the model bench makes at the same corner and mismatch sample: both charging outputs at all 32 codes with the outputs held at 0.3 V, and the whole oscillator on transistors at codes 0, 16 and 31. From the ramps of those three runs the bench fits one effective capacitance (the DC current over the ramp's slope) and a delay td = td_fixed + td_charge / Ich. The model's defaults are the fit at tt, and at any parameters it runs as T = 2 (Ceff vref / Ich + td) within 0.01% (tests/test_model.py). `make trim-table CORNER=ss` writes its code-to-frequency table at a corner.
+
 ## Results
 
 The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run on a clean clone (22 minutes for the whole of CI on 8 cores), unless the Run column says otherwise. The core (nagata_ref and trim_mirror) is drawn and extracted, with its unit transistors merged, and the other blocks are schematics with estimated wire loads, in ngspice with the kit's corner models. The Verilog-A model and the test-mode logic are not built yet. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs), ff (3.6 V, 70 C, bcs), and the crossings ss_bcs (ss transistors with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs, 3.6 V, 70 C). The drift bench trims at 3.0 V and 27 C with each corner's process, then sweeps five temperatures and three supplies itself.
@@ -67,13 +69,30 @@ The supply current at tt leaves out the test-mode logic, which is not built yet.
 
 ## Trim and test mode
 
-A tester counts the 1 MHz tck over 1024 clk periods at code 16, and shuteye.trim predicts the code from f proportional to N(k)/U(k). The tester then counts at that code and at its neighbour across 32.768 kHz and keeps the closer one.
+A tester trims the part in one insertion. It raises test_en at code 16 and reads a count of 1 MHz tck cycles over 1024 clk periods, and shuteye.trim predicts the code from f proportional to N(k)/U(k). The tester then counts at that code and at its neighbour across 32.768 kHz, and keeps the closer one. The trim pins change only while test_en is low, and after a change the tester waits 1 ms before it raises test_en again, so the oscillator has settled at the new code.
 
-The test-mode logic is not built yet. Its rules are fixed here so that the tester program and the logic agree:
+The test-mode logic (rtl/shuteye_testmode.sv) runs on vddl in sg13g2_stdcell. Both of its clocks pass through the kit's clock gates (sg13g2_lgcp_1), which are shut while test_en or rst_n is low, so the idle logic only leaks.
 
-- Each rise of test_en starts exactly one count. The gate opens at the next rising clk edge and closes 1024 rising edges later, and the 16-bit count is shifted out MSB first on sdo with sdo_valid high.
-- The trim pins change only while test_en is low. After a change the tester waits 1 ms before it raises test_en again, so the oscillator has settled at the new code.
-- A count that saturates, or no gate within 65535 tck cycles, shifts out 65535. rst_n or test_en low clears both clock domains at once.
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | oscillator clock |
+| tck | input | tester clock, 1 MHz |
+| rst_n | input | active low, clears both clock domains at once and stops both clocks |
+| test_en | input | a rise starts one count, low clears both domains at once and stops both clocks |
+| sdo | output | count, MSB first, low whenever sdo_valid is low |
+| sdo_valid | output | high for exactly the 16 tck cycles of the shift |
+
+| Event | Timing |
+|---|---|
+| Gate opens | first rising clk edge after test_en rises (rst_n high) |
+| Gate closes | 1024 rising clk edges later |
+| sdo_valid rises | 2 to 3 tck cycles after the gate closes, through the two-flop synchroniser |
+| Each bit | changes just after a rising tck edge; the tester samples on the falling edge |
+| No gate opens | 65535 is sent from the 65535th tck cycle after test_en rises |
+| Count saturates | the measurement ends and 65535 is sent |
+| Abort (test_en or rst_n low) | sdo and sdo_valid go low at once, with no clock edge |
+
+Each rise of test_en starts exactly one count, and a release of rst_n while test_en is high starts one too. A count at 32.768 kHz reads 31250. Note that the gate opens on the first clk edge after release with no reset synchroniser, so only the gate register (and on the tck side the lowest count bit) can go metastable at release, and each has a whole period to settle. The RTL says so where it matters.
 
 ## Sign-off
 
@@ -84,10 +103,11 @@ The project needs `signoff`, the sign-off tool installed on the design machine. 
 ```
 make sim CORNER=tt TEMP=27 VDD=3.0   # whole oscillator, core extracted: frequency, duty cycle, supply current
 make layout extract                  # draw the core, DRC, LVS, extraction, then ref_supply and drift on it
+make trim-table CORNER=ss            # the model's code-to-frequency table at a corner, in build/trim_table_ss.csv
 .ci/run                              # installs what the tests need, then runs make test
 ```
 
-`make test` runs the Python tests, then draws and extracts the core (`make netlist`), runs `signoff run` on each configuration in signoff/, measures LU.b on the core (`make lub`), and prints signoff/pending. `make netlist` draws the core, extracts it through signoff and merges its parallel unit transistors into m= devices (layout/merge_units.py), which is the netlist that every bench of signoff/shuteye.toml simulates. Other targets are `make nagata` (the study of one Nagata cell, which has its own page in doc), `make span` (the whole oscillator at codes 0 and 31), `make comparator`, `make layout-plot` (doc/plots/core_layout.png) and `make corner-study` (each block's shortest bench at the crossings of the specification's ranges, doc/corner_study.md).
+`make test` compiles the model (`make model`) and runs the Python tests, then draws and extracts the core (`make netlist`), runs `signoff run` on each configuration in signoff/, measures LU.b on the core (`make lub`), and prints signoff/pending. `make netlist` draws the core, extracts it through signoff and merges its parallel unit transistors into m= devices (layout/merge_units.py), which is the netlist that every bench of signoff/shuteye.toml simulates. Other targets are `make nagata` (the study of one Nagata cell, which has its own page in doc), `make span` (the whole oscillator at codes 0 and 31), `make comparator`, `make layout-plot` (doc/plots/core_layout.png), `make corner-study` (each block's shortest bench at the crossings of the specification's ranges, doc/corner_study.md), `make logic`, `make reset` and `make flow` (the test-mode logic's bench, reset test and flow, each in build/), `make jitter` (the jitter estimate at one corner) and `make datasheet-plots` (the datasheet's curves, from the runs that `make test` leaves in build/signoff/shuteye).
 
 Two of the kit's rules are measured by the project as well. `make lub` runs layout/latchup.py, which measures LU.b as the rule reads (every part of an N+ area outside a well within 20 um of a substrate tie), because the kit's deck flags only an N+ area that touches no part of the 20 um zone. The wide-metal spacing rules that the specification names (0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside one wider than 0.39 um, 0.6 um past 10 um, 5 um on TopMetal2) are M1.e, M1.f, Mn.e, Mn.f and TM2.bR of the kit's deck with the same values, which signoff's DRC already runs, so the project writes no check of its own for them.
 
@@ -100,8 +120,11 @@ Two of the kit's rules are measured by the project as well. `make lub` runs layo
 | circuits/ | one hand-written SPICE subcircuit per block, and the top shuteye_osc |
 | benches/ | ngspice testbenches |
 | layout/ | the core's drawing (core.py), the LU.b measurement, the unit merge and the layout plot |
-| shuteye/ | trim procedure, span measurement and the drift bench |
+| model/ | the Verilog-A model of the oscillator |
+| rtl/ | the test-mode logic |
+| flow/ | the test-mode logic's configuration and constraints for the kit's OpenROAD flow, and its own timing script |
+| shuteye/ | trim procedure, span measurement, and the command benches (drift, model, agree, logic, reset, flow) |
 | signoff/ | the sign-off configurations (shuteye.toml for the whole oscillator, core.toml for the drawn core), the specification's limits and the pending list |
-| scripts/ | plots, the span report and the corner study's configuration |
-| doc/ | Nagata cell study, drawn core, corner study, design review table and design notes |
+| scripts/ | plots, the trim table, the span report and the corner study's configuration |
+| doc/ | datasheet, Nagata cell study, drawn core, corner study, design review table and design notes |
 | tests/ | pytest tests, test layouts in tests/cases and the planted faults in tests/faults |
