@@ -10,12 +10,13 @@ vref vref_src vss 0.6
 rref vref_src vref 100k
 xw1 vref vss cparasitic c=20f
 
-* Enable and capacitor release follow the supply, so alter moves them too.
-venable enable_level vss pwl(0 0 1u 0 1.05u 1)
-benable enable_drive vss v = v(enable_level) * v(vdd)
+* enable and capacitor release at the supply level
+* These are plain PWL sources, set again for each supply in the loop. Sources
+* scaled by v(vdd) in B elements made the operating point of the enabled core
+* fail every stepping method at ff and 70 C.
+venable enable_drive vss pwl(0 0 1u 0 1.05u {vdd})
 renable enable_drive en 10k
-vrelease release_level vss pwl(0 1 2u 1 2.05u 0)
-brelease release_drive vss v = v(release_level) * v(vdd)
+vrelease release_drive vss pwl(0 {vdd} 2u {vdd} 2.05u 0)
 rrelease release_drive release 10k
 
 * Capacitor A is released by the bench and never reset, so out falls all the
@@ -38,6 +39,8 @@ xw4 rsta vss cparasitic c=2f
 foreach supply 2.2 3.6
   alter vsup dc=$supply
   alter vreset dc=$supply
+  alter @venable[pwl] = [ 0 0 1u 0 1.05u $supply ]
+  alter @vrelease[pwl] = [ 0 $supply 2u $supply 2.05u 0 ]
   tran 5n 24u
 
   let half = $supply / 2

@@ -21,7 +21,7 @@ The plan was reviewed twice before transistor work, by reading the specification
      - The ss corner moves a 0.45 um threshold by up to 37 mV against a longer M1, which changes that cell's weight by up to 2.3 times.
      - Breaks trim reach at an extreme
      - M1 and every output device have one length, 3 um. The cell study shows weights within 6% over the corners for 1 um and longer.
-     - benches/nagata_cell.sp at tt, ss and ff. The model rows at ss and ff are a later step.
+     - benches/nagata_cell.sp at tt, ss and ff. model_trim_reach at every corner, and over 8 mismatch samples at tt, ss and ff.
    * - 3
      - Fixed points found with an ideal input current do not hold once Iin comes from an rhigh feed, which rises about 30% from -20 to 70 C.
      - Risk to drift
@@ -36,12 +36,12 @@ The plan was reviewed twice before transistor work, by reading the specification
      - The comparator delay, about 6% of the half period, pulls f(16) below its plan.
      - Risk to trim reach at ss
      - The charging outputs are 39 units, set from the measured delay, so f(16) lands near 29.6 kHz at tt.
-     - osc at tt. The model row at ss is a later step.
+     - osc at tt. model_trim_reach at ss.
    * - 6
      - A model with one fixed delay per corner shrinks the span to 2.14.
      - Breaks trim_span
-     - The model is to take its delay from block runs at codes 0, 16 and 31 (see case 2 of the second review).
-     - Later step (model, agree).
+     - The model takes its delay as td_fixed + td_charge / Ich, fitted to transistor runs at codes 0, 16 and 31 (see case 2 of the second review).
+     - The model bench (trim_span) and the agree bench (model_agreement, agree_transistor_span) at every corner.
    * - 7
      - Delay that does not scale with Ich compresses the span, and a one-shot code prediction can land 2% off while its neighbour would pass.
      - Breaks trim_reach
@@ -51,12 +51,12 @@ The plan was reviewed twice before transistor work, by reading the specification
      - A stopped or slow oscillator, or en dropped mid-count, leaves sdo_valid low and the tester waiting. An abort mid-shift leaves a stale count.
      - Breaks the test mode
      - The tck domain ends the measurement itself and shifts out 65535. rst_n and test_en low clear both domains asynchronously. shuteye.trim rejects 65535.
-     - tests/test_trim.py. The logic bench and reset test are a later step.
+     - tests/test_trim.py. The logic bench (a stopped and a slow clock, an abort mid-count and mid-shift, rst_n mid-count, a count after an abort), the reset test, and the fault tests/faults/testmode_sdo_not_cleared.patch.
    * - 9
      - Full-swing gates see 3.6 V against the kit's 3.3 V rating, and no bench flags it.
      - Reliability, no row
      - Every full-swing gate is at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The datasheet will state the rating as an open limitation.
-     - Reading of the netlists in circuits/. Datasheet is a later step.
+     - Reading of the netlists in circuits/. The datasheet states the rating under its limitations.
 
 Second review
 -------------
@@ -79,12 +79,12 @@ Second review
      - A model delay scaled as td(16) U(k)/81 makes the model's span 2.216 whatever the transistors do, so trim_span would pass by construction.
      - Breaks trim_span unseen
      - The scaled-delay option is dropped. The model takes its full delay, latch and reset included, from block runs at codes 0, 16 and 31, and the agree bench must also hold the transistor span to 2.2.
-     - make span prints the transistor span today (schematic). The model and agree benches are a later step, listed in signoff/pending.
+     - The model bench fits the delay at codes 0, 16 and 31 (shuteye/model.py). The agree bench compares the model with the transistors at those codes and at 8 and 24, and holds the transistor span to 2.2 in the row agree_transistor_span.
    * - 3
      - Repeated counts while test_en stays high are undefined, and a tester that changes the trim pins mid-gate reads a mix of two codes and keeps the wrong one.
      - Breaks trim_reach on the tester
      - One count per rise of test_en. The trim pins change only while test_en is low, and the tester waits 1 ms after a change before raising it.
-     - The logic bench must run three successive counts at different codes. Later step, listed in signoff/pending.
+     - The logic bench counts with the trim procedure at the codes that the model's table at tt gives (16, 17, then 16 again as the neighbour across the target), then at codes 0 and 31, with every code changed while test_en is low and 1 ms of wait.
 
 Review of the first build
 -------------------------
@@ -123,8 +123,8 @@ The first build, every block as schematic, was read by a reviewer who had no par
    * - 14
      - A model that takes C from the MIM alone runs about 2.6% fast, since the ramp node carries about 26 fF more.
      - Breaks model agreement
-     - The model is to fit its capacitance and delay from the extracted ramp. The drawn core adds about 75 fF on each charging output.
-     - Later step (model, agree), listed in signoff/pending.
+     - The model bench fits one effective capacitance from the ramps of the whole oscillator at codes 0, 16 and 31 with the core extracted (1065 fF at tt), and the delay from the same runs. The drawn core adds about 75 fF on each charging output.
+     - agree at every corner, codes 0, 16 and 31 fitted and 8 and 24 not.
    * - 15
      - With shuteye_core listed beside its own children, a drawn core could silently not be the one simulated.
      - Risk that extracted rows run on the schematic

@@ -20,12 +20,16 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 | Charging current at code 16 and 3.0 V (nA) | 43.8 | 43.6 | 43.7 | 43.6 | 48.7 | 39.6 | ref_supply |
 | Largest trim step (%) | 3.390 | 3.389 | 3.390 | 3.390 | 3.390 | 3.385 | trim_law |
 | Trim span | 2.317 | 2.316 | 2.317 | 2.317 | 2.317 | 2.312 | trim_law |
-| Comparator delay at 2.2 / 3.6 V (us) | 0.724 / 0.746 | stopped | 0.853 / 0.876 | 0.853 / 0.879 | 0.626 / 0.644 | stopped | comparator |
-| Frequency after vref arrives late (kHz) | 32.61 | 31.88 | 32.10 | stopped | 39.87 | 26.58 | startup |
+| Comparator delay at 2.2 / 3.6 V (us) | 0.724 / 0.746 | 0.978 / 1.004 | 0.853 / 0.876 | 0.853 / 0.879 | 0.626 / 0.644 | 1.119 / 1.148 | comparator |
+| Frequency after vref arrives late (kHz) | 32.61 | 31.88 | 32.10 | 32.11 | 39.87 | 26.58 | startup |
 
 Every run that finished meets the rows that the configuration of the oscillator holds at its own corners (reference change 2%, step 4%, span 2.2, start-up 16.4 to 65.5 kHz).
 
-## Runs that stopped
+## Runs that stopped, and their reruns
 
-- comparator at ff_hot_low and ff_wcs (70 C): the operating point of the bench, which starts with en low, failed every stepping method and the transient stopped with 'timestep too small'. The bench is not a row of the oscillator's configuration. Not mended yet, and listed in signoff/pending.
-- startup at fs: the run stopped with 'timestep too small' at the pnpMPA of the reference 0.4 us after vref's edge at 110 us. The same stop at a breakpoint was met in the drift runs at -20 C (design notes, Breakpoints and the PNP). Not mended yet, and listed in signoff/pending.
+Two runs of the study stopped at first. Both were run again alone, once each, and the table holds the reruns.
+
+- comparator at ff_hot_low and ff_wcs (70 C): the operating point failed every stepping method and the transient stopped with 'timestep too small'. The cause was the bench, not the circuit. With KLU, the enabled core at ff and 70 C failed its operating point whenever the deck held a B source that depends on a node, even one driving nothing, and the bench made its enable and release levels with two. They are plain PWL sources now, set for each supply by alter. The other four corners give the same delays as before.
+- startup at fs: the run stopped with 'timestep too small' at the reference's pnpMPA about 0.4 us after vref's edge at 110 us. It no longer stops (32.11 kHz), but that came with the stack2 pull-down of the reference (design notes, Current with en low), not from a fix of the stop itself. With that device the reference starts more slowly from en and the oscillator is not yet running when vref arrives at fs, while before it was toggling with vref at 0 V and the run stopped at one of those edges. A copy of the netlist without the device still stops. The hazard of the nA-level PNP after a fast edge (design notes, Breakpoints and the PNP) therefore remains, and any deck that puts a breakpoint on a running oscillator can meet it.
+
+The other corners of the study were not rerun after the stack2 pull-down, so their rows are from the earlier netlist.

@@ -82,6 +82,8 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 **Extracted core run time.** Magic's netlist of the first drawing held 505 unit transistors, 1058 resistor segments and about 7,800 capacitors, and ngspice's default solver did not finish its operating point in 10 minutes. With KLU it ran, but osc took 5.3 minutes at tt against about 1 minute for the schematic. Two changes brought it back: the resistors became bent PCells (see Layout), and the benches simulate the extracted netlist with parallel unit transistors merged into m= devices (layout/merge_units.py), which keeps every capacitor and each group's total mismatch. osc took 53 s at tt on the extracted core with the stop and resume above, and takes about 1.5 minutes with the fixed run.
 
+**B sources and the operating point.** At ff and 70 C the comparator bench failed its operating point in every stepping method, and the transient stopped with 'timestep too small'. The disabled latch was not the cause. With KLU the enabled core fails the same way whenever the deck holds a B source whose value depends on a node, even one that drives nothing, and it converges with an E source or the sparse solver in its place. The bench now drives en and the capacitor release from plain PWL sources, and alter sets their levels for each supply. On the extracted core the comparator run gives 0.978 / 1.004 us at 2.2 / 3.6 V at ff, 2.2 V, 70 C and 1.119 / 1.148 us at ff with wcs passives (corner study), and the other four corners give the same delays as before.
+
 ## Layout
 
 **PNP base left open.** The base bridge of the pnpMPA ended at 2.2 um, short of the collector ring at 2.4 um, and LVS reported that port vss lacked a pnpMPA base. The bridge now runs to 2.6 um.
