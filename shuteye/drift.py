@@ -15,26 +15,50 @@ SUPPLIES = (2.2, 3.0, 3.6)
 TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
 JOBS = 3
 
-# The tran line of benches/osc.sp, which the step retries below edit
+# The tran line of benches/osc.sp, where its analysis begins
 OSC_TRAN = "tran 100n 0.55m 0 1u"
+
+# Four periods from 0.05 ms, as the osc bench counts eight. The run stops
+# after five periods of the frequency expected at that point, less 10%, so a
+# 17 kHz point takes 0.38 ms and a 33 kHz one 0.22 ms.
+SETTLE_S = 0.05e-3
+WINDOW_PERIODS = 4
+SLOWEST_HZ = 16e3
+MARGIN = 0.9
+
+_CONTROL = """.control
+tran 100n {stop:.4e} 0 {step}
+let half = v(vddl)[0]/2
+meas tran t_first when v(clk)=$&half rise=1 td={settle}
+meas tran t_last when v(clk)=$&half rise={last} td={settle}
+let freq = {periods}/(t_last - t_first)/1e3
+echo "freq_khz = $&freq"
+.endc"""
 
 # A run that stops on a failed operating point or 'timestep too small' is
 # repeated with other Newton and time-step settings. Each attempt simulates
 # the same circuit, so any attempt that finishes is valid.
 RETRIES = (
-    ("", ""),
-    (".option noopiter", ""),
-    ("", "tran 100n 0.55m 0 50n"),
-    (".option noopiter", "tran 100n 0.55m 0 50n"),
+    ("", "1u"),
+    (".option noopiter", "1u"),
+    ("", "50n"),
+    (".option noopiter", "50n"),
 )
 
 
-def simulate(folder, code, vdd, temp):
+def stop_time(expected_hz):
+    return SETTLE_S + (WINDOW_PERIODS + 1) / (MARGIN * expected_hz)
+
+
+def simulate(folder, code, vdd, temp, expected_hz=SLOWEST_HZ):
     """Frequency in Hz of the whole oscillator at one code, supply and temperature."""
     name = f"osc_c{code}_v{vdd:.2f}_t{temp:+.0f}"
     vddl = float(spice.environment("SIGNOFF_VDDL"))
-    body = spice.osc_circuit(OSC_TRAN)
+    circuit = spice.osc_circuit(OSC_TRAN)
+    circuit = circuit[:circuit.index(".control")]
     for attempt, (option, step) in enumerate(RETRIES):
+        control = _CONTROL.format(stop=stop_time(expected_hz), step=step, settle=SETTLE_S,
+                                  last=WINDOW_PERIODS + 1, periods=WINDOW_PERIODS)
         deck = "\n".join([
             f"shuteye-clock drift run {name}",
             spice.header(keep_supply=False),
@@ -42,7 +66,8 @@ def simulate(folder, code, vdd, temp):
             *spice.osc_includes(),
             f".temp {temp}",
             f".param vdd={vdd} vddl={vddl} code={code}",
-            body.replace(OSC_TRAN, step) if step else body,
+            circuit,
+            control,
             ".end",
             "",
         ])
@@ -86,12 +111,23 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
 
-    kept, trimmed = procedure(lambda code: simulate(folder, code, TRIM_VDD, TRIM_TEMP))
+    first = {}
+
+    def at_trim(code):
+        # the first count sets the expected frequency of the others
+        expected = SLOWEST_HZ
+        if first:
+            expected = first["hz"] * trim.gain(code) / trim.gain(trim.MID_CODE)
+        frequency = simulate(folder, code, TRIM_VDD, TRIM_TEMP, expected)
+        first.setdefault("hz", frequency / trim.gain(code) * trim.gain(trim.MID_CODE))
+        return frequency
+
+    kept, trimmed = procedure(at_trim)
     error = 100 * abs(trimmed / trim.TARGET_HZ - 1)
 
     points = [(v, t) for t in TEMPERATURES for v in SUPPLIES if (v, t) != (TRIM_VDD, TRIM_TEMP)]
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        frequencies = list(pool.map(lambda p: simulate(folder, kept, *p), points))
+        frequencies = list(pool.map(lambda p: simulate(folder, kept, *p, trimmed), points))
 
     worst = 0.0
     for (vdd, temp), frequency in zip(points, frequencies):

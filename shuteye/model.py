@@ -22,15 +22,21 @@ MODEL_PERIODS = 4
 JOBS = 3
 
 OSC_TRAN = "tran 100n 0.55m 0 1u"
-# 0.05 ms to settle, then up to three periods down to 16 kHz
-RAMP_TRAN = "tran 100n 0.25m 0 1u"
+
+# A ramp run stops 0.05 ms plus three periods after its start, the period
+# taken long from the DC current. The largest ramp capacitance of the corners
+# is about 1.17 pF and the largest delay charge (td Ich) about 49 fC, at ff
+# with wcs passives; each gets 10 to 20% more.
+SETTLE_S = 0.05e-3
+LONG_CAPACITANCE = 1.3e-12
+LONG_DELAY_CHARGE = 60e-15
 
 # Retries as in the drift bench: the same circuit, other Newton and step settings
 RETRIES = (
-    ("", RAMP_TRAN),
-    (".option noopiter", RAMP_TRAN),
-    ("", "tran 100n 0.25m 0 50n"),
-    (".option noopiter", "tran 100n 0.25m 0 50n"),
+    ("", "1u"),
+    (".option noopiter", "1u"),
+    ("", "50n"),
+    (".option noopiter", "50n"),
 )
 
 
@@ -147,7 +153,7 @@ def charging_currents(folder):
 _RAMP_CONTROL = f"""
 .save v(xosc.icha) v(xosc.ichb) v(xosc.vref_filtered)
 .control
-{{tran}}
+tran 100n {{stop}} 0 {{step}}
 let half = v(vddl)[0]/2
 meas tran t_first when v(clk)=$&half rise=1 td=0.05m
 meas tran t_last when v(clk)=$&half rise={RAMP_PERIODS + 1} td=0.05m
@@ -167,12 +173,17 @@ echo "vref_v = $&vref_avg"
 """
 
 
-def ramp_run(folder, code):
+def ramp_stop(current):
+    long_period = 2 * (LONG_CAPACITANCE * 0.6 + LONG_DELAY_CHARGE) / current
+    return SETTLE_S + (RAMP_PERIODS + 1) * long_period
+
+
+def ramp_run(folder, code, current):
     """Period, ramp times and vref of the whole oscillator on transistors at one code."""
     name = f"ramp_c{code}"
     circuit = spice.osc_circuit(OSC_TRAN)
     circuit = circuit[:circuit.index(".control")]
-    for attempt, (option, tran) in enumerate(RETRIES):
+    for attempt, (option, step) in enumerate(RETRIES):
         deck = "\n".join([
             f"shuteye-clock ramp run at code {code}",
             spice.header(),
@@ -180,7 +191,7 @@ def ramp_run(folder, code):
             *spice.osc_includes(),
             f".param code={code}",
             circuit,
-            _RAMP_CONTROL.replace("{tran}", tran),
+            _RAMP_CONTROL.replace("{stop}", f"{ramp_stop(current):.4e}").replace("{step}", step),
             ".end",
             "",
         ])
@@ -200,7 +211,8 @@ def parameters(folder, codes=FIT_CODES):
     """Model parameters and the transistor runs that they come from."""
     currents = charging_currents(folder)
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        ramps = dict(zip(codes, pool.map(lambda code: ramp_run(folder, code), codes)))
+        ramps = dict(zip(codes, pool.map(
+            lambda code: ramp_run(folder, code, harmonic(*currents[code])), codes)))
 
     vref = sum(ramp["vref_v"] for ramp in ramps.values()) / len(ramps)
     fitted = {code: ramp_parameters(*currents[code], ramps[code], vref) for code in FIT_CODES}
