@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before transistor work, by reading the specification and the plan and working concrete cases by hand. The first build was then reviewed by reading and by runs at the crossings of the specification's ranges, and the revised trim law and reference were reviewed by reading before they were designed. The table keeps each fault that held, how it was fixed, and what now covers it. Where the cover is a later step, the row says so and the item stands in signoff/pending.
+The plan was reviewed twice before transistor work, by reading the specification and the plan and working concrete cases by hand. The first build was then reviewed by reading and by runs at the crossings of the specification's ranges, and the revised trim law and reference were reviewed by reading before they were designed. The table keeps each fault that held, how it was fixed, and what now covers it. The model, the test-mode logic and the datasheet, which earlier rows named as later steps, are built, and each row names its cover.
 
 .. list-table::
    :header-rows: 1

@@ -21,6 +21,8 @@ shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of 
                                | clk
 ```
 
+The datasheet for a designer who integrates the IP is doc/datasheet.md.
+
 ## Design
 
 The reference sums five Nagata cells on the taps of one rppd ladder, fed from vdd through 27 Mohm of rhigh, so the sum is flat over supply. That sum rises with temperature as n VT does, and it carries about 57% of the reference current. The rest comes from a VEB branch: an NMOS follower on a pnpMPA and an NMOS diode leaves about 0.5 V, VEB less a few VT, across 22,000 um of rppd, and that current falls with temperature. The two are weighted so that the slopes cancel, and since both follow rppd, the balance holds at every resistor corner. The specification asks for the temperature compensation to come from the choice of output lengths. The cell study (doc/nagata_cell.md) showed that no output of 1 um or longer has a temperature coefficient of the other sign, and that shorter outputs move with the MOS corner by up to 2.3 times, so the compensation comes from the VEB branch instead.
@@ -42,30 +44,71 @@ The behavioural model (model/shuteye_osc.va, compiled by OpenVAF) has the IP's p
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run on a clean clone (22 minutes for the whole of CI on 8 cores), unless the Run column says otherwise. The core (nagata_ref and trim_mirror) is drawn and extracted, with its unit transistors merged, and the other blocks are schematics with estimated wire loads, in ngspice with the kit's corner models. The Verilog-A model and the test-mode logic are not built yet. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs), ff (3.6 V, 70 C, bcs), and the crossings ss_bcs (ss transistors with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs, 3.6 V, 70 C). The drift bench trims at 3.0 V and 27 C with each corner's process, then sweeps five temperatures and three supplies itself.
+The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run on a clean clone (25 minutes for the whole of CI on 8 cores), unless the Run column says otherwise. The core (nagata_ref and trim_mirror) is drawn and extracted, with its unit transistors merged, and the other blocks are schematics with estimated wire loads, in ngspice with the kit's corner models. Rows named Model come from the Verilog-A model with its parameters from that corner's block runs. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs), ff (3.6 V, 70 C, bcs), and the crossings ss_bcs (ss transistors with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs, 3.6 V, 70 C). The drift bench trims at 3.0 V and 27 C with each corner's process, then sweeps five temperatures and three supplies itself. The model bench runs at each corner's own supply and temperature, so its best code can differ from the code that the drift bench keeps.
 
 | Figure | tt | ss | ff | ss_bcs | ff_wcs | Limit | Run |
 |---|---|---|---|---|---|---|---|
 | Frequency at code 16 (kHz) | 32.13 | 27.13 | 39.04 | 39.87 | 26.59 | 26.2 to 39.3 at tt | osc |
-| Duty cycle (%) | 50.03 | 50.02 | 50.04 | 50.03 | 50.03 | | osc |
-| Total supply current (uA) | 0.412 | 0.317 | 0.637 | 0.409 | 0.497 | 1.5 at tt (stretch 0.8) | osc |
+| Duty cycle (%) | 50.03 | 50.02 | 50.04 | 50.03 | 50.03 |  | osc |
+| Current from vdd (uA) | 0.402 | 0.312 | 0.547 | 0.402 | 0.411 |  | osc |
+| Current from vddl, clk load included (uA) | 0.010 | 0.005 | 0.091 | 0.008 | 0.087 |  | osc |
+| Total supply current (uA) | 0.412 | 0.317 | 0.637 | 0.409 | 0.498 | 1.5 at tt (stretch 0.8) | osc |
+| Current with en low (nA) | 0.23 | 0.18 | 1.16 | 0.18 | 1.16 | 10 (own row) | standby |
 | vref disturbance at the pin (mV) | 2.87 | 2.22 | 3.69 | 3.56 | 2.38 | 10 (own row) | osc |
-| Trim code kept by the procedure | 17 | 24 | 10 | 10 | 24 | | drift |
-| Error after trim at 3.0 V, 27 C (%) | 0.28 | 0.25 | 0.49 | 0.95 | 0.69 | 2 | drift |
+| First clk edge after en (us) | 164 | 230 | 112 | 190 | 135 |  | settle |
+| First period after en, short by (%) | 36 | 27 | 43 | 44 | 28 |  | settle |
+| Period error 1 ms after en (%) | 0.0008 | 0.0007 | 0.0020 | 0.0020 | 0.0007 | 2 | settle |
+| First clk edge from a 100 us supply ramp (us) | 77 | 165 | 76 | 144 | 48 |  | startup_supply |
+| Start-up, vref 100 us after en (kHz) | 32.12 | 27.12 | 39.05 | 39.86 | 26.59 | 16.4 to 65.5 (own row) | startup |
+| Start-up, vdd ramped with en tied to it (kHz) | 32.12 | 27.12 | 39.04 | 39.86 | 26.59 | 16.4 to 65.5 (own row) | startup_supply |
+| Start-up, vdd ramp, then vref (kHz) | 32.12 | 27.12 | 39.04 | 39.87 | 26.59 | 16.4 to 65.5 (own row) | startup_supply_vref |
+| Trim code kept by the procedure | 17 | 24 | 10 | 10 | 24 |  | drift |
+| Error after trim at 3.0 V, 27 C (%) | 0.28 | 0.25 | 0.49 | 0.95 | 0.70 | 2 | drift |
 | Drift after trim, -20 to 70 C, 2.2 to 3.6 V (%) | 1.40 | 1.11 | 1.43 | 1.27 | 1.43 | 4 (stretch 2) | drift |
 | Reference change, 2.2 to 3.6 V (%) | 0.15 | 0.13 | 0.45 | 0.18 | 0.34 | 2 | ref_supply |
-| Same, worst of 8 mismatch samples (%) | 0.77 | | | | | 2 | ref_supply, 8 samples |
-| Period error 1 ms after enable (%) | < 1e-6 | < 1e-6 | 0.003 | 0.002 | 0.0007 | 2 | settle |
-| Start-up, vref 100 us after en (kHz) | 32.13 | 27.12 | 39.04 | 39.86 | 26.58 | 16.4 to 65.5 (own row) | startup |
-| Start-up, vdd ramped with en tied to it (kHz) | 32.13 | 27.13 | 39.04 | 39.87 | 26.59 | 16.4 to 65.5 (own row) | startup_supply |
-| Start-up, vdd ramp, then vref (kHz) | 32.13 | 27.13 | 39.05 | 39.87 | 26.59 | 16.4 to 65.5 (own row) | startup_supply_vref |
-| Largest trim step of the core, worst of 8 samples (%) | 3.47 | | | | | 4 (own row) | trim_law, 8 samples |
-| Trim span of the core, least of 8 samples | 2.292 | | | | | 2.2 (own row) | trim_law, 8 samples |
-| Charging current at code 16, core alone (nA) | 43.62 | 39.78 | 48.77 | | | 34 to 56 (own row) | core, signoff/core.toml |
-| Core area | 310 x 290 um (89,819 um2) | | | | | plan's target 200 x 200 um | signoff/core.toml |
-| LU.b, farthest N+ from a tie (um) | 7.37 | | | | | 20 | make lub |
+| Model: frequency at code 16 (kHz) | 32.11 | 27.12 | 39.03 | 39.84 | 26.58 |  | model |
+| Model: effective ramp capacitance (fF) | 1065 | 1165 | 965 | 967 | 1164 |  | model |
+| Model: delay at code 16 (ns) | 920 | 862 | 934 | 646 | 1238 |  | model |
+| Model: best code | 17 | 24 | 10 | 9 | 24 |  | model |
+| Model: error at the best code (%) | 0.26 | 0.86 | 0.09 | 0.75 | 1.17 | 2 | model |
+| Model: largest trim step (%) | 3.39 | 3.39 | 3.38 | 3.39 | 3.38 | 4 | model |
+| Model: trim span | 2.314 | 2.314 | 2.311 | 2.317 | 2.308 | 2.2 | model |
+| Model against transistors, codes 0, 16, 31, 8, 24 (%) | 0.084 | 0.051 | 0.119 | 0.142 | 0.042 | 2 | agree |
+| Transistor span, f(31)/f(0) | 2.311 | 2.312 | 2.305 | 2.311 | 2.306 | 2.2 (own row) | agree |
+| Clock jitter over one period, rms (ns), estimate from .noise | 19.0 | 21.7 | 16.2 | 15.4 | 22.8 | | jitter (make jitter) |
 
-The supply current at tt leaves out the test-mode logic, which is not built yet. On the schematic core the same osc run gives 33.44 kHz at tt, and the extracted core runs 3.9% slower, mostly from about 75 fF of wiring on each charging output. The trim law bench was also run over the 8 samples at the other corners outside CI, on the schematic core: the worst step was 3.53% (ss) and the least span 2.281 (ff_wcs). Each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at 2.2 V, sf, fs and both crossings) is in doc/corner_study.md, with two runs that stopped and are listed in signoff/pending.
+The current from vddl includes the four flip-flops that load clk in the benches, which leak about 75 nA at ff and 70 C. The standby bench puts that load on its own supply. The test-mode logic is not in the osc bench: its idle current on vddl is 40.6 nA by the typical Liberty (flow bench, leakage and the clock gate's clk pin at 32.768 kHz), so the total at tt with the idle logic is 0.453 uA. The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. jitter.sp takes the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset (kT/C) and of vref's filter, each turned into time by the ramp's slope, and sums two independent half periods. It was run once at each corner, outside CI.
+
+Over the fixed-seed mismatch run (8 samples), the worst figures were:
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Model: error at the best code (%) | 0.92 | 0.99 | 1.45 | 2 | model |
+| Model: largest trim step (%) | 3.60 | 3.64 | 3.57 | 4 | model |
+| Model: least trim span | 2.300 | 2.297 | 2.298 | 2.2 | model |
+| Reference change, 2.2 to 3.6 V (%) | 0.80 | | | 2 | ref_supply |
+| Largest trim step of the core's charging current (%) | 3.61 | | | 4 (own row) | trim_law |
+| Least trim span of the core's charging current | 2.298 | | | 2.2 (own row) | trim_law |
+
+The test-mode logic and its flow:
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Failed checks of the logic bench (60 checks) | 0 | 0 | logic |
+| Count at exactly 32.768 kHz | 31250 | 31250 within 1 | logic |
+| Unknown outputs after reset, RTL and gate netlist | 0 | 0 | reset |
+| Routing, DRC and antenna violations | 0 | 0 | flow |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | 478.6 | 0 | flow |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | 0.12 | 0 | flow |
+| Idle current on vddl, typical Liberty (nA) | 40.6 | | flow |
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Charging current at code 16, core alone (nA), tt / ss / ff | 43.62 / 39.78 / 48.77 | 34 to 56 (own row) | core, signoff/core.toml |
+| Core area | 310 x 290 um (89,974 um2) | plan's target 200 x 200 um | signoff/core.toml |
+| LU.b, farthest N+ from a tie (um) | 7.37 | 20 | make lub |
+
+On the schematic core the osc run gives 33.44 kHz at tt, and the extracted core runs 3.9% slower, mostly from about 75 fF of wiring on each charging output. The trim law bench was also run over the 8 samples at the other corners outside CI, on the schematic core: the worst step was 3.53% (ss) and the least span 2.281 (ff_wcs). Each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at 2.2 V, sf, fs and both crossings) is in doc/corner_study.md.
 
 ## Trim and test mode
 

@@ -40,7 +40,7 @@ The extracted netlist holds seven resistors (one rhigh and six rppd), against 1,
 |---|---|---|
 | DRC (kit deck) | no violation | signoff run -j 2 signoff/core.toml |
 | LVS | match | signoff run -j 2 signoff/core.toml |
-| Area | 89,819 um2 (310 x 290 um) | signoff run -j 2 signoff/core.toml (shuteye_core.area_um2) |
+| Area | 89,974 um2 (310 x 290 um), with the stack2 pull-down (design notes, Current with en low) | signoff run of signoff/core.toml in CI (shuteye_core.area_um2) |
 | Latch-up LU.b | no violation, worst 7.4 um | make lub |
 | Charging current at code 16, outputs at 0.3 V (nA), tt / ss / ff | 43.62 / 39.78 / 48.77 | signoff run -j 2 signoff/core.toml, extracted |
 | Same, schematic (nA) | 43.88 / 40.00 / 49.08 | signoff sim signoff/core.toml core --corner tt,ss,ff --schematic |

@@ -1,0 +1,153 @@
+# shuteye-clock datasheet
+
+shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from a 2.2 to 3.6 V supply over -20 to 70 C, draws about 0.41 uA from both supplies at 3.0 V and 27 C (0.45 uA with the idle test-mode logic), and is trimmed in one tester insertion through a count-based test mode. The charging current comes from a summed Nagata peaking reference with a VEB branch, which holds it flat over supply and temperature, so a part trimmed once at 3.0 V and 27 C stays within 1.5% over the whole range.
+
+```
+ vdd 2.2..3.6 V     en, trim[4:0]
+   |                    |
+ +-v--------------------v-------------------+
+ | shuteye_core (drawn)                     |
+ |  nagata_ref --> trim_mirror              |--vbp, vbc, vbcm--> comparators
+ +----------------------+----------+--------+
+                       icha       ichb
+                        |          |
+          timing_cap A -+          +- timing_cap B  <-- rsta, rstb
+                        |          |
+ vref 0.6 V --> vref_filter --> comparator A   comparator B
+                        | set_n    | reset_n
+                        +-> sr_latch <-+--> rsta, rstb
+                               | q
+                        level_shifter (vddl 1.2 V)
+                               | clk
+                 shuteye_testmode <-- tck, test_en, rst_n
+                               | sdo, sdo_valid
+```
+
+Two 1 pF MIM capacitors are charged in turn. When a ramp passes vref, its comparator sets or resets the latch, which discharges that capacitor and releases the other. The latch output is shifted to vddl and is the clock. The period is T = 2 (Ceff vref / Ich + td), where Ich is the trimmed charging current, Ceff the capacitance of the ramp node (about 1.07 pF) and td the delay from a crossing to the other ramp's release (about 0.9 us at mid trim). The comparators are biased from the same mirror as the charging sources, so td scales with 1/Ich, and the frequency follows the trimmed current.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 2.2 to 3.6 V | analog supply and ground |
+| vddl | supply | 1.08 to 1.32 V | clock output and test-mode logic |
+| vref | input | 0.6 V, source impedance up to 100 kohm | threshold, from the always-on reference. It is filtered inside the IP (100 kohm, 5 pF). |
+| en | input | vdd levels, rail to rail | high runs the oscillator, low stops it and clk is low |
+| trim0..trim4 | input | vdd levels, static | trim code, 16 at mid. Change only while test_en is low. |
+| clk | output | vddl levels | the clock |
+| rst_n, test_en, tck | input | vddl levels | logic reset (active low), test mode, tester clock (1 MHz) |
+| sdo, sdo_valid | output | vddl levels | count, MSB first, and its strobe |
+
+The en and trim pins drive inverters of the kit's 3.3 V devices, and the testbenches drive them through 10 kohm with full-swing levels. No input threshold has been characterised, so drive them rail to rail. The testbenches load clk with four sg13g2_dfrbp_1 clock pins and 20 fF of wire.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 2.2 | 3.0 | 3.6 | V |
+| vddl | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 70 | C |
+| vref | | 0.6 | | V |
+| vref source impedance | | | 100 | kohm |
+| tck (test mode only) | | 1 | | MHz |
+
+## Electrical characteristics
+
+Every figure comes from the `signoff run` of signoff/shuteye.toml in CI (the CI run on a clean clone, 25 minutes on 8 cores), with the core (nagata_ref and trim_mirror) drawn and extracted and the other blocks as schematics with estimated wire loads, in ngspice with the kit's models, unless its Source says otherwise. Typ is tt (3.0 V, 27 C). Min and Max are taken over tt, ss (2.2 V, -20 C, wcs passives), ff (3.6 V, 70 C, bcs passives), ss_bcs (ss with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs passives, 3.6 V, 70 C).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Frequency, untrimmed | code 16 | 26.59 | 32.13 | 39.87 | kHz | osc, extracted core |
+| Frequency error after trim | trimmed at 3.0 V, 27 C | | 0.28 | 0.95 | % | drift, extracted core |
+| Frequency change after trim | -20 to 70 C, 2.2 to 3.6 V | | 1.40 | 1.43 | % | drift, extracted core |
+| Trim range, relative to code 16 | codes 0 and 31 | 0.651 | | 1.508 | | trim law |
+| Largest trim step | adjacent codes | | 3.39 | 3.64 | % | model, corners and 8 mismatch samples at tt, ss and ff |
+| Trim span, f(31) / f(0) | | 2.297 | 2.314 | | | model, corners and 8 mismatch samples |
+| Duty cycle | | 50.02 | 50.03 | 50.04 | % | osc, extracted core |
+| Supply current, vdd | running, code 16 | 0.312 | 0.402 | 0.547 | uA | osc, extracted core |
+| Supply current, vddl | running, clk loaded by four flip-flops | 0.005 | 0.010 | 0.091 | uA | osc, schematic level shifter and load |
+| Supply current, test-mode logic idle | vddl, test_en low | | 40.6 | | nA | flow, typical Liberty |
+| Total supply current | running, idle logic included | | 0.453 | | uA | osc and flow |
+| Current with en low | both supplies, clk load on its own supply | 0.18 | 0.23 | 1.16 | nA | standby, transient, extracted core |
+| Start-up from en | en to the first clk edge | 112 | 164 | 230 | us | settle, extracted core |
+| Period error 1 ms after en | against the final period | | 0.0008 | 0.0020 | % | settle, extracted core |
+| Start-up from power-on | start of a 100 us vdd ramp to the first clk edge, en tied to vdd | 48 | 77 | 165 | us | startup_supply, extracted core |
+| vref disturbance at the pin | 100 kohm source | | 2.87 | 3.69 | mV | osc, extracted core |
+| Reference current change | 2.2 to 3.6 V | | 0.15 | 0.45 | % | ref_supply, extracted core |
+| Same, over 8 mismatch samples | tt | | | 0.80 | % | ref_supply, extracted core |
+| Period jitter, rms | code 16 | 15.4 | 19.0 | 22.8 | ns | jitter, estimate from .noise (make jitter), extracted core |
+| Model against transistors | codes 0, 16, 31 fitted, 8 and 24 not | | 0.084 | 0.142 | % | agree |
+| Count at 32.768 kHz | 1024 periods, tck 1 MHz | | 31250 | | | logic, RTL in Icarus |
+| Logic setup slack | slow and fast Liberty, 5% derate | 478.6 | | | ns | flow, routed |
+| Logic hold slack | slow and fast Liberty, 5% derate | 0.12 | | | ns | flow, routed |
+
+The vddl current of the osc bench includes the four flip-flops that load clk, which leak about 75 nA at ff and 70 C. The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient: it sums the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset and of vref's filter, each turned into time by the ramp's slope, over two independent half periods. Over 1024 periods it adds about 0.6 us rms to a count, under one count of tck.
+
+## Trim procedure and test-mode timing
+
+The frequency is proportional to N(k)/U(k), the charging units over the diode units of the trim mirror at code k. The diode side holds a base of 59 units and groups of 2, 4, 8 and 16 units on trim0 to trim3, which are on while their bit is low. trim4 adds 15 units to the 28 of each charging output. The law gives 0.651 of the mid-code frequency at code 0 and 1.508 at code 31, with steps of at most 3.39%.
+
+A tester trims the part in one insertion:
+
+1. Set code 16, wait 1 ms, raise test_en and read the 16-bit count on sdo. With tck at 1 MHz the count is 1024 / f in us, and 31250 at 32.768 kHz.
+2. `python -m shuteye.trim --count N --periods 1024 --fref 1e6` predicts the code.
+3. Lower test_en, set that code, wait 1 ms and count again. Then count at its neighbour across 32.768 kHz: the next code up if the count was above 31250 (the clock is slow), the next code down otherwise.
+4. Give all three counts to the tool (`--count N1 --code 16 --count N2 --code K2 --count N3 --code K3`). It prints the code to keep, the one whose count lies closer to 31250.
+
+A count of 65535 means that no count was made: the clock did not start, ran below about 15.6 kHz, or the gate did not open within 65535 tck cycles. The tool rejects it.
+
+| Event | Timing |
+|---|---|
+| Gate opens | first rising clk edge after test_en rises (rst_n high) |
+| Gate closes | 1024 rising clk edges later |
+| sdo_valid rises | 2 to 3 tck cycles after the gate closes |
+| Each bit | changes just after a rising tck edge, sampled by the tester on the falling edge |
+| sdo_valid falls | after 16 bits; then sdo and sdo_valid stay low until test_en falls and rises again |
+| No gate opens | 65535 is sent from the 65535th tck cycle after test_en rises |
+| Abort (test_en or rst_n low) | sdo and sdo_valid go low at once, and both clock domains are cleared |
+
+Each rise of test_en starts exactly one count. Both clocks are gated off while test_en is low, so the idle logic draws only leakage.
+
+## Curves
+
+Frequency change after trim at every corner, against temperature at 3.0 V and against supply at 27 C, from the drift bench of the CI run on a clean clone, 25 minutes on 8 cores:
+
+![Drift after trim](plots/drift.png)
+
+The trim table of the model at every corner, with its parameters from the block runs at that corner (model bench, the CI run on a clean clone, 25 minutes on 8 cores). `make trim-table CORNER=ss` prints one of them.
+
+![Trim table](plots/trim_table.png)
+
+One Nagata cell of the reference: its output current against its input current for three output lengths at -20, 27 and 70 C, and the input current at which the -20 C and 70 C curves cross, against output length (schematic, benches/nagata_cell.sp at tt, ss and ff by `make nagata`, doc/nagata_cell.md):
+
+![Nagata cell](plots/nagata_peak.png)
+
+![Temperature-fixed point](plots/nagata_fixed_point.png)
+
+The drawn core, 310 x 290 um (`make layout-plot`, from the drawing that the CI run extracted):
+
+![Core layout](plots/core_layout.png)
+
+## Stability and start-up
+
+No block is a feedback amplifier. The comparators run open loop, the latch is a bistable, and the mirror and the reference have no loop with gain, so no stability margin applies. The reference is fed from the supply through its rhigh resistor, so it has a single operating point and needs no start-up circuit. Start-up is shown by four benches, each at tt, ss, ff, ss_bcs and ff_wcs, with the core extracted:
+
+| Bench | Sequence | Shows |
+|---|---|---|
+| settle | en rises at 20 us with vdd and vref present | first clk edge, and the period 1 ms after en within 2% of its final value |
+| startup | en rises while vref is 0 V, vref arrives 100 us later | clk runs at 16.4 to 65.5 kHz late in the run |
+| startup_supply | vdd ramps from 0 V in 100 us with en tied to it, vref present | the same, and the first clk edge from the start of the ramp |
+| startup_supply_vref | vdd ramps with en tied to it, vref arrives 100 us later | the same |
+
+Every start-up row held at all five corners in the same run: clk ran at 26.59 to 39.87 kHz late in each start-up run, the untrimmed frequency of the corner within 0.01 kHz, and the period 1 ms after en was within 0.002% of its final value against the 2% that the specification asks. The first clk edge comes 112 to 230 us after en, most of it the reference and its bias lines charging at nA levels. The first periods after en are short: the first one by 27 to 44% across the corners.
+
+## Limitations
+
+- The supply reaches 3.6 V, while the kit rates the gates of its 3.3 V devices at 3.3 V (for full-swing gates, at lengths of at least 0.6 um for NMOS and 0.5 um for PMOS). Every device whose gate swings the full supply is drawn at those lengths or longer, but the models' safe-operating-area check is off and no bench judges gate stress, so operation from 3.3 to 3.6 V stands as an open limitation.
+- The specification asks for the reference's temperature compensation to come from the output lengths of the Nagata cells. The cell study (doc/nagata_cell.md) found no output of 1 um or longer whose temperature coefficient has the other sign, and shorter outputs move with the MOS corner by up to 2.3 times. The compensation comes instead from a VEB branch beside the Nagata sum, which carries about 43% of the reference current.
+- The clock jitter is an estimate from .noise at the crossing, since ngspice has no periodic noise analysis and its devices are silent in transient. No transient noise run checks it.
+- The first clk periods after en are short, the first one by 27 to 44% across the corners (settle). Logic clocked by clk must tolerate about 1.8 times the nominal frequency for its first cycles.
+- The model has no supply or temperature dependence. Its parameters hold at the corner, supply and temperature of the block runs that made them, and it models the disabled state only as en gating the ramps and the latch.
+- The test-mode logic releases its clock domains with no reset synchroniser, so that the gate opens on the first clk edge. Only the gate register, and the lowest count bit on the tck side, can go metastable at release, and each has a whole clock period to settle. The routed logic's worst hold slack is 0.12 ns at the fast corner with the 5% derate.
+- The input thresholds of en and the trim pins are not characterised.
+- Every row of the specification is met at every corner in the CI run, and none stands in the pending list. The one item left there is the drawn core's size: 310 x 290 um (89,974 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The rppd branch resistor and the mirror array take most of it.
