@@ -84,6 +84,14 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 **B sources and the operating point.** At ff and 70 C the comparator bench failed its operating point in every stepping method, and the transient stopped with 'timestep too small'. The disabled latch was not the cause. With KLU the enabled core fails the same way whenever the deck holds a B source whose value depends on a node, even one that drives nothing, and it converges with an E source or the sparse solver in its place. The bench now drives en and the capacitor release from plain PWL sources, and alter sets their levels for each supply. On the extracted core the comparator run gives 0.978 / 1.004 us at 2.2 / 3.6 V at ff, 2.2 V, 70 C and 1.119 / 1.148 us at ff with wcs passives (corner study), and the other four corners give the same delays as before.
 
+## Model and test-mode logic
+
+**Model time step.** At ngspice's default reltol the Verilog-A model's period alternated by 0.5% from one cycle to the next (31.24 and 31.50 us at code 15), and a first model bench that ran all 32 codes as instances of one transient caught a false latch edge in one mismatch sample, which read 42.8 kHz at code 15 and a 37.7% step. Each code now runs on its own with method=gear, reltol=1e-5 and vntol=1e-9, where the period holds to 0.001% from cycle to cycle, and the model runs as its equation within 0.01% (tests/test_model.py).
+
+**Model delay edge.** The lag's output first drove the latch through a threshold 0.05 wide, so the latch flipped before the lag reached half its step and the model ran 0.26% faster than its equation. At a width of 0.003 the two agree within 0.001%.
+
+**CI time.** With the model and agree benches the first clean-clone CI run took 42 minutes on 8 cores, 45% of the simulation time in the drift runs of 0.55 ms each. The drift runs and the model's ramp runs now stop a few periods past their window, sized from the frequency expected at each point (from the first count, or from the DC current), and CI took 25 minutes with the same figures.
+
 ## Layout
 
 **PNP base left open.** The base bridge of the pnpMPA ended at 2.2 um, short of the collector ring at 2.4 um, and LVS reported that port vss lacked a pnpMPA base. The bridge now runs to 2.6 um.
