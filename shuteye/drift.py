@@ -15,9 +15,6 @@ SUPPLIES = (2.2, 3.0, 3.6)
 TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
 JOBS = 3
 
-# The tran line of benches/osc.sp, where its analysis begins
-OSC_TRAN = "tran 100n 0.55m 0 1u"
-
 # Four periods from 0.05 ms, as the osc bench counts eight. The run stops
 # after five periods of the frequency expected at that point, less 10%, so a
 # 17 kHz point takes 0.38 ms and a 33 kHz one 0.22 ms.
@@ -35,16 +32,6 @@ let freq = {periods}/(t_last - t_first)/1e3
 echo "freq_khz = $&freq"
 .endc"""
 
-# A run that stops on a failed operating point or 'timestep too small' is
-# repeated with other Newton and time-step settings. Each attempt simulates
-# the same circuit, so any attempt that finishes is valid.
-RETRIES = (
-    ("", "1u"),
-    (".option noopiter", "1u"),
-    ("", "50n"),
-    (".option noopiter", "50n"),
-)
-
 
 def stop_time(expected_hz):
     return SETTLE_S + (WINDOW_PERIODS + 1) / (MARGIN * expected_hz)
@@ -54,12 +41,12 @@ def simulate(folder, code, vdd, temp, expected_hz=SLOWEST_HZ):
     """Frequency in Hz of the whole oscillator at one code, supply and temperature."""
     name = f"osc_c{code}_v{vdd:.2f}_t{temp:+.0f}"
     vddl = float(spice.environment("SIGNOFF_VDDL"))
-    circuit = spice.osc_circuit(OSC_TRAN)
-    circuit = circuit[:circuit.index(".control")]
-    for attempt, (option, step) in enumerate(RETRIES):
+    circuit = spice.osc_circuit()
+
+    def deck(option, step):
         control = _CONTROL.format(stop=stop_time(expected_hz), step=step, settle=SETTLE_S,
                                   last=WINDOW_PERIODS + 1, periods=WINDOW_PERIODS)
-        deck = "\n".join([
+        return "\n".join([
             f"shuteye-clock drift run {name}",
             spice.header(keep_supply=False),
             option,
@@ -71,16 +58,11 @@ def simulate(folder, code, vdd, temp, expected_hz=SLOWEST_HZ):
             ".end",
             "",
         ])
-        tag = name if attempt == 0 else f"{name}_retry{attempt}"
-        found = spice.run(folder, tag, deck)
-        if found is not None and "freq_khz" in found:
-            frequency = spice.number(found, "freq_khz", tag) * 1e3
-            if not frequency > 0:
-                raise BenchError(f"{tag}: frequency {found['freq_khz']} kHz")
-            if attempt:
-                print(f"# {name}: finished on retry {attempt}", flush=True)
-            return frequency
-    raise BenchError(f"{name}: no frequency after {len(RETRIES)} attempts (see {name}*.log)")
+
+    frequency = spice.run_retried(folder, name, deck, ("freq_khz",))["freq_khz"] * 1e3
+    if not frequency > 0:
+        raise BenchError(f"{name}: frequency {frequency / 1e3} kHz")
+    return frequency
 
 
 def procedure(run):

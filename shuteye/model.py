@@ -21,8 +21,6 @@ RAMP_PERIODS = 2
 MODEL_PERIODS = 4
 JOBS = 3
 
-OSC_TRAN = "tran 100n 0.55m 0 1u"
-
 # A ramp run stops 0.05 ms plus three periods after its start, the period
 # taken long from the DC current. The largest ramp capacitance of the corners
 # is about 1.17 pF and the largest delay charge (td Ich) about 49 fC, at ff
@@ -30,14 +28,6 @@ OSC_TRAN = "tran 100n 0.55m 0 1u"
 SETTLE_S = 0.05e-3
 LONG_CAPACITANCE = 1.3e-12
 LONG_DELAY_CHARGE = 60e-15
-
-# Retries as in the drift bench: the same circuit, other Newton and step settings
-RETRIES = (
-    ("", "1u"),
-    (".option noopiter", "1u"),
-    ("", "50n"),
-    (".option noopiter", "50n"),
-)
 
 
 # Figures of a trim table
@@ -180,11 +170,10 @@ def ramp_stop(current):
 
 def ramp_run(folder, code, current):
     """Period, ramp times and vref of the whole oscillator on transistors at one code."""
-    name = f"ramp_c{code}"
-    circuit = spice.osc_circuit(OSC_TRAN)
-    circuit = circuit[:circuit.index(".control")]
-    for attempt, (option, step) in enumerate(RETRIES):
-        deck = "\n".join([
+    circuit = spice.osc_circuit()
+
+    def deck(option, step):
+        return "\n".join([
             f"shuteye-clock ramp run at code {code}",
             spice.header(),
             option,
@@ -195,14 +184,8 @@ def ramp_run(folder, code, current):
             ".end",
             "",
         ])
-        tag = name if attempt == 0 else f"{name}_retry{attempt}"
-        found = spice.run(folder, tag, deck)
-        names = ("period_s", "ramp_a_s", "ramp_b_s", "vref_v")
-        if found is not None and all(key in found for key in names):
-            if attempt:
-                print(f"# {name}: finished on retry {attempt}", flush=True)
-            return {key: spice.number(found, key, tag) for key in names}
-    raise BenchError(f"{name}: no ramp figures after {len(RETRIES)} attempts (see {name}*.log)")
+
+    return spice.run_retried(folder, f"ramp_c{code}", deck, ("period_s", "ramp_a_s", "ramp_b_s", "vref_v"))
 
 
 # The model

@@ -56,19 +56,41 @@ def header(keep_supply=True):
     return "\n".join(kept)
 
 
-def osc_circuit(tran):
+def osc_circuit():
     """benches/osc.sp without its title, includes, code, analysis and .end."""
     lines = (ROOT / "benches/osc.sp").read_text().splitlines()[1:]
     body = []
     for line in lines:
         text = line.strip().lower()
-        if text.startswith(".include") or text.startswith(".param code") or text == ".end":
+        if text == ".control":
+            return "\n".join(body)
+        if text.startswith(".include") or text.startswith(".param code"):
             continue
         body.append(line)
-    text = "\n".join(body)
-    if tran not in text:
-        raise BenchError(f"benches/osc.sp has no '{tran}'")
-    return text
+    raise BenchError("benches/osc.sp has no .control block")
+
+
+# A run that stops on a failed operating point or 'timestep too small' is
+# repeated with other Newton and time-step settings. Each attempt simulates
+# the same circuit, so any attempt that finishes is valid.
+RETRIES = (
+    ("", "1u"),
+    (".option noopiter", "1u"),
+    ("", "50n"),
+    (".option noopiter", "50n"),
+)
+
+
+def run_retried(folder, name, deck, names):
+    """Figures of the first attempt that prints every name; deck(option, step) writes each attempt."""
+    for attempt, (option, step) in enumerate(RETRIES):
+        tag = name if attempt == 0 else f"{name}_retry{attempt}"
+        found = run(folder, tag, deck(option, step))
+        if found is not None and all(key in found for key in names):
+            if attempt:
+                print(f"# {name}: finished on retry {attempt}", flush=True)
+            return {key: number(found, key, tag) for key in names}
+    raise BenchError(f"{name}: no {', '.join(names)} after {len(RETRIES)} attempts (see {name}*.log)")
 
 
 def osc_includes():
