@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while building the circuit, with its cause and the fix. Every figure is from the schematic. A figure that names a bench comes from that testbench in benches/. The others come from block testbenches that were run while designing and are not kept in the repository.
+Each failure met while building the circuit, with its cause and the fix. A figure is from the schematic unless its note says that the core was extracted or that it comes from the model. A figure that names a bench comes from that testbench in benches/. The others come from block testbenches that were run while designing and are not kept in the repository.
 
 ## Nagata reference
 
@@ -86,9 +86,9 @@ Each failure met while building the circuit, with its cause and the fix. Every f
 
 ## Model and test-mode logic
 
-**Model time step.** At ngspice's default reltol the Verilog-A model's period alternated by 0.5% from one cycle to the next (31.24 and 31.50 us at code 15), and a first model bench that ran all 32 codes as instances of one transient caught a false latch edge in one mismatch sample, which read 42.8 kHz at code 15 and a 37.7% step. Each code now runs on its own with method=gear, reltol=1e-5 and vntol=1e-9, where the period holds to 0.001% from cycle to cycle, and the model runs as its equation within 0.01% (tests/test_model.py).
+**Model time step.** In a rerun of one sample's model deck (tt, mismatch sample 2, parameters from the extracted core), at ngspice's default reltol the Verilog-A model's period alternated by 0.5% from one cycle to the next (31.24 and 31.50 us at code 15), and a first model bench that ran all 32 codes as instances of one transient caught a false latch edge in one mismatch sample, which read 42.8 kHz at code 15 and a 37.7% step. Each code now runs on its own with method=gear, reltol=1e-5 and vntol=1e-9, where the period holds to 0.001% from cycle to cycle, and the model runs as its equation within 0.01% (tests/test_model.py).
 
-**Model delay edge.** The lag's output first drove the latch through a threshold 0.05 wide, so the latch flipped before the lag reached half its step and the model ran 0.26% faster than its equation. At a width of 0.003 the two agree within 0.001%.
+**Model delay edge.** The lag's output first drove the latch through a threshold 0.05 wide, so the latch flipped before the lag reached half its step and the model ran 0.26% faster than its equation (model at code 16, test parameters, deck not kept). At a width of 0.003 the two agree within 0.001%.
 
 **CI time.** With the model and agree benches the first clean-clone CI run took 42 minutes on 8 cores, 45% of the simulation time in the drift runs of 0.55 ms each. The drift runs and the model's ramp runs now stop a few periods past their window, sized from the frequency expected at each point (from the first count, or from the DC current), and CI took 25 minutes with the same figures.
 
