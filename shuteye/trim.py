@@ -15,6 +15,8 @@ LSB_UNITS = 2
 LOW_OUTPUT_UNITS = 28
 HIGH_OUTPUT_UNITS = 43
 SATURATED_COUNT = 65535
+TEST_MODE_PERIODS = 1024
+TEST_MODE_FREF = 1e6
 MAX_ERROR = 0.02
 
 _INTEGER = re.compile(r"[+-]?[0-9]+")
@@ -197,8 +199,10 @@ def main(argv=None):
     parser.add_argument("--count", action="append", required=True,
                         help="tester clock edges counted over the gate; give it again for the "
                              "counts at the predicted code and at its neighbour")
-    parser.add_argument("--periods", required=True, help="oscillator periods in the gate (1024)")
-    parser.add_argument("--fref", required=True, help="tester clock frequency in Hz (1e6)")
+    parser.add_argument("--periods", default=str(TEST_MODE_PERIODS),
+                        help=f"oscillator periods in the gate (default {TEST_MODE_PERIODS}, as the test mode)")
+    parser.add_argument("--fref", default=f"{TEST_MODE_FREF:g}",
+                        help=f"tester clock frequency in Hz (default {TEST_MODE_FREF:g}, as the test mode)")
     parser.add_argument("--code", action="append",
                         help=f"trim code during each count, in the order of the counts "
                              f"(default {MID_CODE} for a single count)")

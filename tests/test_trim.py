@@ -1,3 +1,5 @@
+import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -359,3 +361,32 @@ def test_nearest_gives_the_best_code_even_out_of_range():
     assert trim.nearest(32768.0, 16) == 16
     with pytest.raises(trim.TrimError):
         trim.predict(10000.0, 16)
+
+
+# The README's commands
+
+def readme_trim_commands():
+    text = (ROOT / "README.md").read_text()
+    commands = []
+    for snippet in re.findall(r"`([^`\n]+)`", text):
+        if snippet.startswith("python -m shuteye.trim "):
+            commands.append(shlex.split(snippet)[3:])
+        elif snippet.startswith("--count "):
+            commands.append(shlex.split(snippet))
+    return commands
+
+
+def test_readme_names_trim_commands():
+    assert len(readme_trim_commands()) >= 2
+
+
+@pytest.mark.parametrize("args", readme_trim_commands(), ids=" ".join)
+def test_readme_trim_command_runs(args):
+    result = run_cli(*args)
+    assert result.returncode == 0, result.stderr
+    assert re.match(r"code = \d+\n", result.stdout)
+
+
+def test_periods_and_fref_default_to_the_test_mode():
+    assert run_cli("--count", "31250").stdout == run_cli(
+        "--count", "31250", "--periods", "1024", "--fref", "1e6").stdout

@@ -154,7 +154,7 @@ make trim-table CORNER=ss            # the model's code-to-frequency table at a 
 
 Two of the kit's rules are measured by the project as well. `make lub` runs layout/latchup.py, which measures LU.b as the rule reads (every part of an N+ area outside a well within 20 um of a substrate tie), because the kit's deck flags only an N+ area that touches no part of the 20 um zone. The wide-metal spacing rules that the specification names (0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside one wider than 0.39 um, 0.6 um past 10 um, 5 um on TopMetal2) are M1.e, M1.f, Mn.e, Mn.f and TM2.bR of the kit's deck with the same values, which signoff's DRC already runs, so the project writes no check of its own for them.
 
-`python -m shuteye.trim --count 31250 --periods 1024 --fref 1e6` turns a tester count at code 16 into a trim code. The later counts go in as more --count and --code pairs, for example `--count 33500 --code 16 --count 31240 --code 19 --count 31994 --code 18`, and the command prints the code to keep.
+`python -m shuteye.trim --count 31250 --periods 1024 --fref 1e6` turns a tester count at code 16 into a trim code, and --periods and --fref default to the test mode's 1024 periods and 1 MHz. The later counts go in as more --count and --code pairs, for example `--count 33500 --code 16 --count 31240 --code 19 --count 31994 --code 18`, and the command prints the code to keep.
 
 ## Files
 
