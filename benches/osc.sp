@@ -10,18 +10,18 @@ vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* enable and trim pins through 10 kohm
+* enable and trim pins at vddl levels through 10 kohm
 * en is high from the start, and the operating point is solved with the latch
 * and both capacitors held at 0 V. The disabled state leaves nodes that only
 * leakage defines, and its operating point often failed to converge.
-ven en_src 0 {vdd}
+ven en_src 0 {vddl}
 ren en_src en 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
-vt0 t0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
+vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vt3 t3_src 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vt4 t4_src 0 {vddl*(floor(code/16)-2*floor(code/32))}
 rt0 t0_src trim0 10k
 rt1 t1_src trim1 10k
 rt2 t2_src trim2 10k

@@ -9,10 +9,10 @@ vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* en rises at 20 us through 10 kohm with a 1 us edge; code 16
-ven en_src 0 pwl(0 0 20u 0 21u {vdd})
+* en rises to vddl at 20 us through 10 kohm with a 1 us edge; code 16
+ven en_src 0 pwl(0 0 20u 0 21u {vddl})
 ren en_src en 10k
-rt4 vdd trim4 10k
+rt4 vddl trim4 10k
 vref vref_src 0 0.6
 rref vref_src vref 100k
 

@@ -10,18 +10,18 @@ vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* enable and trim pins through 10 kohm
+* enable and trim pins at vddl levels through 10 kohm
 * The run starts with the oscillator on, as osc does, because the operating point of the
 * disabled state often failed to converge. en then falls at 50 us with a 1 us
 * edge, and the current is averaged once the bias lines have discharged.
-ven en_src 0 pwl(0 {vdd} 50u {vdd} 51u 0)
+ven en_src 0 pwl(0 {vddl} 50u {vddl} 51u 0)
 ren en_src en 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
-vt0 t0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
+vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vt3 t3_src 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vt4 t4_src 0 {vddl*(floor(code/16)-2*floor(code/32))}
 rt0 t0_src trim0 10k
 rt1 t1_src trim1 10k
 rt2 t2_src trim2 10k

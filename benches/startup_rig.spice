@@ -10,12 +10,12 @@ vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* en through 10 kohm, a fraction of the supply node
-ben en_drive 0 v = v(en_level) * v(vdd)
+* en through 10 kohm, a fraction of the vddl supply node
+ben en_drive 0 v = v(en_level) * v(vddl)
 ren en_drive en 10k
 
 * code 16, reference through 100 kohm
-rt4 vdd trim4 10k
+rt4 vddl trim4 10k
 rref vref_src vref 100k
 
 xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc

@@ -2,7 +2,7 @@ shuteye-clock start-up from a supply ramp with vref present
 .include circuits/shuteye_osc.spice
 .include benches/startup_rig.spice
 
-* vref first, then vdd ramps from 0 V over 100 us with en tied to it
+* vref first, then vdd ramps from 0 V over 100 us with en held high at vddl
 vsupply_level supply_level 0 pwl(0 0 100u 1)
 ven en_level 0 1
 vref vref_src 0 0.6

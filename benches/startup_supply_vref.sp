@@ -2,7 +2,7 @@ shuteye-clock start-up from a supply ramp with vref arriving 100 us later
 .include circuits/shuteye_osc.spice
 .include benches/startup_rig.spice
 
-* vdd ramps from 0 V over 100 us with en tied to it, vref 100 us after
+* vdd ramps from 0 V over 100 us with en held high at vddl, vref 100 us after
 vsupply_level supply_level 0 pwl(0 0 100u 1)
 ven en_level 0 1
 vref vref_src 0 pwl(0 0 200u 0 201u 0.6)
