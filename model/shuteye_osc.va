@@ -62,20 +62,21 @@ module shuteye_osc(vdd, vddl, vss, en, trim0, trim1, trim2, trim3, trim4, vref, 
     localparam real lag_median = 2.674;
     localparam real edge_width = 0.003;
 
-    real supply, code, ich, td, stage_time, enable;
+    real logic, code, ich, td, stage_time, enable;
     real compare_a, compare_b, set_drive, reset_drive, state, reset_a, reset_b;
 
     analog begin
-        supply = V(vdd, vss);
-
-        // static pins
+        // static pins, at vddl levels
+        // The IP stops while vddl is absent, which the last factor stands for.
+        logic = V(vddl, vss);
         code = 0;
-        if (V(trim0, vss) > 0.5 * supply) code = code + 1;
-        if (V(trim1, vss) > 0.5 * supply) code = code + 2;
-        if (V(trim2, vss) > 0.5 * supply) code = code + 4;
-        if (V(trim3, vss) > 0.5 * supply) code = code + 8;
-        if (V(trim4, vss) > 0.5 * supply) code = code + 16;
-        enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / 0.05));
+        if (V(trim0, vss) > 0.5 * logic) code = code + 1;
+        if (V(trim1, vss) > 0.5 * logic) code = code + 2;
+        if (V(trim2, vss) > 0.5 * logic) code = code + 4;
+        if (V(trim3, vss) > 0.5 * logic) code = code + 8;
+        if (V(trim4, vss) > 0.5 * logic) code = code + 16;
+        enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * logic) / 0.05))
+               * 0.5 * (1 + tanh((logic - 0.5) / 0.05));
 
         case (code)
             0: ich = ich_0;    1: ich = ich_1;    2: ich = ich_2;    3: ich = ich_3;
