@@ -54,8 +54,8 @@ xpd vbc vbc vdd vdd sg13_hv_pmos w=1u l=20u
 * bias line decoupling
 * The comparators' second stages kick vbp and vbc at every edge, and both
 * lines are driven from nA-level diodes, so each gets 0.5 pF to vdd.
-xdp vdd vbp cap_cmim w=18.3u l=18.3u
-xdc vdd vbc cap_cmim w=18.3u l=18.3u
+xdp vbp vdd cap_cmim w=18.3u l=18.3u
+xdc vbc vdd cap_cmim w=18.3u l=18.3u
 
 * MSB bias line, at vbc while trim4 is high and at vdd while it is low
 xmsb_p trim4b trim4 vdd vdd sg13_hv_pmos w=0.5u l=0.5u

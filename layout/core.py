@@ -162,6 +162,26 @@ def gate_contact(cell, unit, depth=0.55):
     return unit.gate, y
 
 
+# A supply step couples into these nets through their neighbours, so each
+# keeps an empty track or column on both sides. The bias lines and the
+# ramps follow vdd or hold charge at nA, and a few femtofarads to a net
+# that does not follow vdd move the charging current at every step.
+GUARDED = {"vbp", "icha", "ichb", "bias", "stack2"}
+
+
+def track_offsets(nets):
+    """Slot of each net in order, with an empty slot beside a guarded net; and the slots used."""
+    slots, slot, last = {}, 0, False
+    for net in nets:
+        guarded = net in GUARDED
+        if slots and (guarded or last):
+            slot += 1
+        slots[net] = slot
+        slot += 1
+        last = guarded
+    return slots, slot
+
+
 def route_row(cell, row, nets, clearance=0.6, pitch=TRACK_PITCH, width=TRACK_WIDTH):
     """M2 tracks along the row, sources and drains above and gates below.
 
@@ -171,8 +191,8 @@ def route_row(cell, row, nets, clearance=0.6, pitch=TRACK_PITCH, width=TRACK_WID
     above, below = track_nets([unit.letter for unit in row.units], nets)
     top = max(unit.top for unit in row.units) + clearance
     bottom = min(unit.bottom for unit in row.units) - 0.18 - 0.55 - clearance
-    row.above = {net: top + k * pitch for k, net in enumerate(above)}
-    row.below = {net: bottom - k * pitch for k, net in enumerate(below)}
+    row.above = {net: top + k * pitch for net, k in track_offsets(above)[0].items()}
+    row.below = {net: bottom - k * pitch for net, k in track_offsets(below)[0].items()}
     row.width = width
 
     for unit in row.units:
@@ -367,8 +387,9 @@ def row_span(pattern, sizes, nets):
     """Heights of a routed row above and below its Activ bottom."""
     above, below = track_nets(pattern, nets)
     height = max(sizes[letter][0] for letter in pattern)
-    return (height + 0.6 + (len(above) - 1) * BLOCK_TRACK_PITCH + BLOCK_TRACK_WIDTH / 2,
-            0.18 + 0.55 + 0.6 + (len(below) - 1) * BLOCK_TRACK_PITCH + BLOCK_TRACK_WIDTH / 2)
+    above, below = track_offsets(above)[1], track_offsets(below)[1]
+    return (height + 0.6 + (above - 1) * BLOCK_TRACK_PITCH + BLOCK_TRACK_WIDTH / 2,
+            0.18 + 0.55 + 0.6 + (below - 1) * BLOCK_TRACK_PITCH + BLOCK_TRACK_WIDTH / 2)
 
 
 def riser(cell, x, y):
@@ -420,9 +441,10 @@ def device_block(layout, name, model, rows, sizes, nets, shared, channel_below, 
             tracks.setdefault(net, []).append((row, y))
     shared = tracks if shared is None else shared
     leaving = [net for net in tracks if net in shared or len(tracks[net]) > 1]
-    x = ring.right + 1.0
+    slots = track_offsets(leaving)[0]
     pins = []
     for net in leaving:
+        x = ring.right + 1.0 + slots[net] * COLUMN_PITCH
         for row, y in tracks[net]:
             wire(cell, METAL2, [(row.right, y), (x, y)], BLOCK_TRACK_WIDTH)
             via(cell, x, y, "Metal2", "Metal3")
@@ -432,7 +454,6 @@ def device_block(layout, name, model, rows, sizes, nets, shared, channel_below, 
             pins.append((net, x))
         else:
             column(cell, x, min(ys), max(ys))
-        x += COLUMN_PITCH
 
     # the ring lands on the rail's column at its channel-side corner
     x = ring.right - 0.3
@@ -582,7 +603,7 @@ def mirror_blocks(layout, shared):
     logic = device_block(layout, "core_mirror_nmos", "sg13_hv_nmos", rows, sizes, nmos, shared, True)
 
     # The MIM capacitors use Metal3 and up only, so they sit over the main array.
-    caps = cap_block(layout, "core_mirror_caps", [("vdd", "vbp"), ("vdd", "vbc")], True)
+    caps = cap_block(layout, "core_mirror_caps", [("vbp", "vdd"), ("vbc", "vdd")], True)
     caps.over = True
     return [array, caps, [cascodes, logic, switches]]
 
@@ -622,7 +643,10 @@ def reference_blocks(layout, shared):
 
     # The feed is as wide as the NMOS block and stands behind it, and the
     # ladder and the branch are as tall as that stack.
-    return [[nmos, pmos, feed], pnp, ladder, branch]
+    # The compensation capacitor uses Metal3 and up only, so it sits over the branch.
+    compensation = cap_block(layout, "core_reference_cap", [("sum", "vdd")], False, size=13.2)
+    compensation.over = True
+    return [[nmos, pmos, feed], pnp, ladder, branch, compensation]
 
 
 def metal3(cell):
@@ -712,11 +736,17 @@ def core(layout):
             x = right + BLOCK_GAP
 
     spans, lines = channel_lines([(net, x, above) for net, x, above, _ in pins])
-    line_y = {}
-    for k, line in enumerate(lines):
+    # a line that holds a guarded net keeps an empty line on both sides
+    line_y, slot, last = {}, 0, False
+    for line in lines:
+        guarded = any(net in GUARDED for net in line)
+        if line_y and (guarded or last):
+            slot += 1
         for net in line:
-            line_y[net] = -1.0 - k * TRACK_PITCH
-    bottom = -1.0 - len(lines) * TRACK_PITCH - 0.2
+            line_y[net] = -1.0 - slot * TRACK_PITCH
+        slot += 1
+        last = guarded
+    bottom = -1.0 - slot * TRACK_PITCH - 0.2
 
     for block, dx, above, offset in placed:
         dy = (0.0 if above else bottom) + offset - block.edge
