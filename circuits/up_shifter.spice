@@ -26,7 +26,9 @@ xkeep_x x xb vss vss sg13_hv_nmos w=0.3u l=2u
 xkeep_xb xb x vss vss sg13_hv_nmos w=0.3u l=2u
 
 * clear, driven from vdd while vddl is absent
-xclear x clear vss vss sg13_hv_nmos w=0.5u l=0.6u
+* Long, so that the sense's hold trips on a rising clear before any shifter
+* flips.
+xclear x clear vss vss sg13_hv_nmos w=0.5u l=2u
 
 * output driver
 xout_p out xb vdd vdd sg13_hv_pmos w=0.5u l=0.5u

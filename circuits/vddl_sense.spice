@@ -11,8 +11,18 @@
 xunit_main unit_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xunit_casc dead vbc unit_mid vdd sg13_hv_pmos w=1u l=2u
 
-* A live vddl sinks the unit many times over, even at 1.08 V and ss cold.
-xsense dead vddl vss vss sg13_hv_nmos w=0.5u l=2u
+* A live vddl sinks the unit many times over, and overpowers the hold below
+* at 1.08 V, ss cold and 3.6 V.
+xsense dead vddl vss vss sg13_hv_nmos w=2u l=0.6u
+
+* hold
+* The unit stops as soon as en is cleared, which left dead at about 0.8 V
+* (ss, -20 C). A shifter held high then fought its half-on clear with 1.2 uA.
+* Once dead passes a threshold just above the NMOS threshold it is held at
+* vdd until vddl returns, so every shifter is cleared hard.
+xhold_inv_p deadb dead vdd vdd sg13_hv_pmos w=0.3u l=20u
+xhold_inv_n deadb dead vss vss sg13_hv_nmos w=4u l=0.5u
+xhold_keep dead deadb vdd vdd sg13_hv_pmos w=0.3u l=40u
 
 * clk off
 * A clk that was high when vddl fell is left floating at about 0.16 V, since
@@ -21,4 +31,5 @@ xclk_off clk dead vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * wire loads
 xw1 dead vss cparasitic c=10f
+xw2 deadb vss cparasitic c=2f
 .ends vddl_sense
