@@ -12,28 +12,42 @@ vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* en and code 16 from the logic supply through 10 kohm
-ren vddl en 10k
-rt4 vddl trim4 10k
+* en and code 16 at vddl levels through 10 kohm
+ven en_src 0 {vddl}
+ren en_src en 10k
+vt0 t0_src 0 0
+vt4 t4_src 0 {vddl}
+rt0 t0_src trim0 10k
+rt1 t0_src trim1 10k
+rt2 t0_src trim2 10k
+rt3 t0_src trim3 10k
+rt4 t4_src trim4 10k
 vref vref_src 0 0.6
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0
+xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
+
+* clk load as in the osc bench, each slave latch started at 0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=10f
+xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
+xwclk clk 0 cparasitic c=20f
 
 .save v(clk) v(vddl)
 
 .control
 * Three periods before the step set the reference, and the two periods that
 * follow the step are compared with it. The settled change is printed apart.
-let steps = vector(2)
-foreach run small large
-  if $run eq large
+let run = 0
+while run < 2
+  set name = small
+  if run = 1
+    set name = large
     alter @vdd[pwl] = [ 0 2.2 200u 2.2 201u 3.6 ]
   end
-  tran 100n 0.34m 0 1u
+  tran 100n 0.45m 0 1u
   let half = v(vddl)[0]/2
   meas tran t0 when v(clk)=$&half rise=1 td=0.1m
   meas tran t3 when v(clk)=$&half rise=4 td=0.1m
@@ -48,8 +62,9 @@ foreach run small large
   let early = (s0 - t3)/before - 1
   let worst = 100*max(max(abs(first), abs(second)), abs(early))
   let settled = 100*(after/before - 1)
-  echo "step_{$run}_pct = $&worst"
-  echo "step_{$run}_settled_pct = $&settled"
+  echo "step_{$name}_pct = $&worst"
+  echo "step_{$name}_settled_pct = $&settled"
+  let run = run + 1
 end
 .endc
 .end
