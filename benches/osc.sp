@@ -3,10 +3,7 @@ shuteye-clock oscillator at mid trim
 .param code=16
 
 * supplies through 10 ohm, decoupled on chip
-* vdd rises from 0 V in 20 us. The operating point of the enabled oscillator
-* failed at ss after the up-shifters came in, in every stepping method and
-* with every starting guess tried, while the one at 0 V always converges.
-vdd vdd_src 0 pwl(0 0 20u {vdd})
+vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 10
 cvdd vdd 0 100p
 vddl vddl_src 0 {vddl}
@@ -14,9 +11,12 @@ rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
 * enable and trim pins at vddl levels through 10 kohm
+* en is high from the start, and the operating point is solved with the latch
+* and both capacitors held at 0 V. The disabled state leaves nodes that only
+* leakage defines, and its operating point often failed to converge.
 ven en_src 0 {vddl}
 ren en_src en 10k
-.ic v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
@@ -48,16 +48,16 @@ xwclk clk 0 cparasitic c=20f
 .save v(clk) v(vddl) v(vref) i(vdd) i(vddl)
 
 .control
-* From the supply ramp the period is final to 0.001% by the fourth period
-* at ss (230 us), so the window of eight periods begins at 0.25 ms.
+* With the bias solved at the operating point, the period is final from the
+* first cycles, so the window of eight periods begins at 0.05 ms.
 * window_change_pct compares its two halves to keep that true. A run of
-* 0.7 ms holds the window down to 18 kHz, and below that the measures fail.
+* 0.55 ms holds the window down to 18 kHz, and below that the measures fail.
 * The 1 us step limit only thins the points along the ramps.
-tran 100n 0.7m 0 1u
+tran 100n 0.55m 0 1u
 let half = v(vddl)[0]/2
-meas tran t_first when v(clk)=$&half rise=1 td=0.25m
-meas tran t_middle when v(clk)=$&half rise=5 td=0.25m
-meas tran t_last when v(clk)=$&half rise=9 td=0.25m
+meas tran t_first when v(clk)=$&half rise=1 td=0.05m
+meas tran t_middle when v(clk)=$&half rise=5 td=0.05m
+meas tran t_last when v(clk)=$&half rise=9 td=0.05m
 meas tran clk_avg avg v(clk) from=$&t_first to=$&t_last
 meas tran idd_avg avg i(vdd) from=$&t_first to=$&t_last
 meas tran iddl_avg avg i(vddl) from=$&t_first to=$&t_last

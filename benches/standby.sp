@@ -3,10 +3,7 @@ shuteye-clock supply current with en low
 .param code=16
 
 * supplies through 10 ohm, decoupled on chip
-* vdd rises from 0 V in 20 us. The operating point of the enabled oscillator
-* failed at ss after the up-shifters came in, in every stepping method and
-* with every starting guess tried, while the one at 0 V always converges.
-vdd vdd_src 0 pwl(0 0 20u {vdd})
+vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 10
 cvdd vdd 0 100p
 vddl vddl_src 0 {vddl}
@@ -15,11 +12,11 @@ cvddl vddl 0 100p
 
 * enable and trim pins at vddl levels through 10 kohm
 * The run starts with the oscillator on, as osc does, because the operating point of the
-* disabled state often failed to converge. en then falls at 300 us with a 1 us
+* disabled state often failed to converge. en then falls at 50 us with a 1 us
 * edge, and the current is averaged once the bias lines have discharged.
-ven en_src 0 pwl(0 {vddl} 300u {vddl} 301u 0)
+ven en_src 0 pwl(0 {vddl} 50u {vddl} 51u 0)
 ren en_src en 10k
-.ic v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
@@ -54,11 +51,11 @@ xwclk clk 0 cparasitic c=20f
 .save v(clk) v(en) i(vdd) i(vddl)
 
 .control
-tran 100n 0.55m 0 1u
-meas tran idd_avg avg i(vdd) from=0.45m to=0.55m
-meas tran iddl_avg avg i(vddl) from=0.45m to=0.55m
-meas tran idd_early avg i(vdd) from=0.4m to=0.45m
-meas tran clk_max max v(clk) from=0.35m to=0.55m
+tran 100n 0.3m 0 1u
+meas tran idd_avg avg i(vdd) from=0.2m to=0.3m
+meas tran iddl_avg avg i(vddl) from=0.2m to=0.3m
+meas tran idd_early avg i(vdd) from=0.15m to=0.2m
+meas tran clk_max max v(clk) from=0.1m to=0.3m
 let idd = -1e9*idd_avg
 let iddl = -1e9*iddl_avg
 let itotal = idd + iddl
