@@ -25,6 +25,15 @@ rt3 0 trim3 10k
 vt4 t4_src 0 pwl(0 {vddl} 100u {vddl} 110u 0)
 rt4 t4_src trim4 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0
+* Each up-shifter's latch starts in the state of its pin. Left free, the en
+* shifter's latch could settle disabled while the rest of the loop is held,
+* and the operating point failed in every stepping method at ss and ff.
+.ic v(xosc.xup_en.x)={vdd} v(xosc.xup_en.xb)=0
+.ic v(xosc.xup_trim0.x)=0 v(xosc.xup_trim0.xb)={vdd}
+.ic v(xosc.xup_trim1.x)=0 v(xosc.xup_trim1.xb)={vdd}
+.ic v(xosc.xup_trim2.x)=0 v(xosc.xup_trim2.xb)={vdd}
+.ic v(xosc.xup_trim3.x)=0 v(xosc.xup_trim3.xb)={vdd}
+.ic v(xosc.xup_trim4.x)={vdd} v(xosc.xup_trim4.xb)=0
 
 * always-on reference through its source impedance
 vref vref_src 0 0.6

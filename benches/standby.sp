@@ -17,6 +17,15 @@ cvddl vddl 0 100p
 ven en_src 0 pwl(0 {vddl} 50u {vddl} 51u 0)
 ren en_src en 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+* Each up-shifter's latch starts in the state of its pin. Left free, the en
+* shifter's latch could settle disabled while the rest of the loop is held,
+* and the operating point failed in every stepping method at ss and ff.
+.ic v(xosc.xup_en.x)={vdd} v(xosc.xup_en.xb)=0
+.ic v(xosc.xup_trim0.x)=0 v(xosc.xup_trim0.xb)={vdd}
+.ic v(xosc.xup_trim1.x)=0 v(xosc.xup_trim1.xb)={vdd}
+.ic v(xosc.xup_trim2.x)=0 v(xosc.xup_trim2.xb)={vdd}
+.ic v(xosc.xup_trim3.x)=0 v(xosc.xup_trim3.xb)={vdd}
+.ic v(xosc.xup_trim4.x)={vdd} v(xosc.xup_trim4.xb)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}

@@ -3,8 +3,7 @@ shuteye-clock period disturbed by a supply step while running
 
 * vdd steps at 0.2 ms in 1 us, through 10 ohm, decoupled on chip
 * The first run steps by 0.3 V from the corner's supply (down at 3.6 V), the
-* second from 2.2 to 3.6 V. Both start from the same .ic, so the step lands at
-* about the same point of the ramp at each corner.
+* second from 2.2 to 3.6 V.
 vdd vdd_src 0 pwl(0 {vdd} 200u {vdd} 201u {vdd + (vdd > 3.4 ? -0.3 : 0.3)})
 rvdd vdd_src vdd 10
 cvdd vdd 0 100p
@@ -27,6 +26,16 @@ rref vref_src vref 100k
 
 xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
 
+* Each up-shifter's latch starts in the state of its pin. Left free, the en
+* shifter's latch could settle disabled while the rest of the loop is held,
+* and the operating point failed in every stepping method at ss and ff.
+.ic v(xosc.xup_en.x)={vdd} v(xosc.xup_en.xb)=0
+.ic v(xosc.xup_trim0.x)=0 v(xosc.xup_trim0.xb)={vdd}
+.ic v(xosc.xup_trim1.x)=0 v(xosc.xup_trim1.xb)={vdd}
+.ic v(xosc.xup_trim2.x)=0 v(xosc.xup_trim2.xb)={vdd}
+.ic v(xosc.xup_trim3.x)=0 v(xosc.xup_trim3.xb)={vdd}
+.ic v(xosc.xup_trim4.x)={vdd} v(xosc.xup_trim4.xb)=0
+
 * clk load as in the osc bench, each slave latch started at 0
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
@@ -38,8 +47,9 @@ xwclk clk 0 cparasitic c=20f
 .save v(clk) v(vddl)
 
 .control
-* Three periods before the step set the reference, and the two periods that
-* follow the step are compared with it. The settled change is printed apart.
+* The rises from 0.05 ms set the period before the step, the one in which the
+* step lands and the two after it are compared with it, and the change of
+* the three periods after those is printed as the settled change.
 let run = 0
 while run < 2
   set name = small
@@ -47,21 +57,52 @@ while run < 2
     set name = large
     alter @vdd[pwl] = [ 0 2.2 200u 2.2 201u 3.6 ]
   end
-  tran 100n 0.45m 0 1u
+  tran 100n 0.6m 0 1u
   let half = v(vddl)[0]/2
-  meas tran t0 when v(clk)=$&half rise=1 td=0.1m
-  meas tran t3 when v(clk)=$&half rise=4 td=0.1m
-  meas tran s0 when v(clk)=$&half rise=1 td=0.2m
-  meas tran s1 when v(clk)=$&half rise=2 td=0.2m
-  meas tran s2 when v(clk)=$&half rise=3 td=0.2m
-  meas tran s5 when v(clk)=$&half rise=6 td=0.2m
-  let before = (t3 - t0)/3
-  let after = (s5 - s2)/3
-  let first = (s1 - s0)/before - 1
-  let second = (s2 - s1)/before - 1
-  let early = (s0 - t3)/before - 1
-  let worst = 100*max(max(abs(first), abs(second)), abs(early))
-  let settled = 100*(after/before - 1)
+  meas tran r1 when v(clk)=$&half rise=1 td=0.05m
+  meas tran r2 when v(clk)=$&half rise=2 td=0.05m
+  meas tran r3 when v(clk)=$&half rise=3 td=0.05m
+  meas tran r4 when v(clk)=$&half rise=4 td=0.05m
+  meas tran r5 when v(clk)=$&half rise=5 td=0.05m
+  meas tran r6 when v(clk)=$&half rise=6 td=0.05m
+  meas tran r7 when v(clk)=$&half rise=7 td=0.05m
+  meas tran r8 when v(clk)=$&half rise=8 td=0.05m
+  meas tran r9 when v(clk)=$&half rise=9 td=0.05m
+  meas tran r10 when v(clk)=$&half rise=10 td=0.05m
+  meas tran r11 when v(clk)=$&half rise=11 td=0.05m
+  meas tran r12 when v(clk)=$&half rise=12 td=0.05m
+  meas tran r13 when v(clk)=$&half rise=13 td=0.05m
+  meas tran r14 when v(clk)=$&half rise=14 td=0.05m
+  let rises = vector(14)
+  let rises[0] = r1
+  let rises[1] = r2
+  let rises[2] = r3
+  let rises[3] = r4
+  let rises[4] = r5
+  let rises[5] = r6
+  let rises[6] = r7
+  let rises[7] = r8
+  let rises[8] = r9
+  let rises[9] = r10
+  let rises[10] = r11
+  let rises[11] = r12
+  let rises[12] = r13
+  let rises[13] = r14
+  let before = 0
+  let k = 0
+  while k < 14
+    if rises[k] < 0.2m
+      let before = k + 1
+    end
+    let k = k + 1
+  end
+  let last = before - 1
+  let reference = (rises[last] - rises[0])/last
+  let landed = (rises[last + 1] - rises[last])/reference - 1
+  let next = (rises[last + 2] - rises[last + 1])/reference - 1
+  let third = (rises[last + 3] - rises[last + 2])/reference - 1
+  let worst = 100*max(max(abs(landed), abs(next)), abs(third))
+  let settled = 100*((rises[last + 6] - rises[last + 3])/3/reference - 1)
   echo "step_{$name}_pct = $&worst"
   echo "step_{$name}_settled_pct = $&settled"
   let run = run + 1

@@ -56,7 +56,7 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Half-cleared shifter.** With vddl absent, a shifter that wakes with en high starts the core, whose bias unit lifts dead and clears the shifters. The unit stops as soon as en is cleared, so dead stopped at about 0.83 V (sequencing_up, ss, sample 5 of 8). A trim shifter that had woken high then fought its half-on clear transistor through its latch load, and the part drew 1.2 uA from vdd with en low (2 of 8 samples over 10 nA). vddl_sense now holds dead at vdd once it passes a low threshold (a strong NMOS inverter with a weak feedback PMOS), and a live vddl releases it through a wider sense transistor. The shifters' clear transistors are longer (2 um), so that the hold trips before any shifter flips. The same run then gave 0.12 to 0.14 nA in 7 of 8 samples, and the eighth stopped at the vddl edge (see the note on the PNP below).
 
-**Supply step.** A 0.3 V step on vdd in 1 us shortened the period in which it landed by 3.7%, and a 2.2 to 3.6 V step by 11.6% (extracted core, tt, code 16, probe decks not kept). Ideal decoupling at the pins did not change it, so the path was inside the core. In the drawing, vdd tracks ran beside the bias lines, the ramps and the stack nodes, and the bias-line MIMs had vbp and vbc on their lower plate, whose parasitic to the substrate holds a PMOS gate back while its source steps with vdd. Grounded guard tracks beside those nets and vdd on the lower plate of the MIMs brought the 0.3 V step to 2.4%. What was left is the charge that a vdd step pushes into vbp, the reference's bias and stack2, which reaches iref and is copied into the ramps. A 0.26 pF MIM from vdd to the cascode's source takes the same charge out of the cascode's current in the same step. The supply_step bench gives 0.34% for the 0.3 V step and 0.53% for 2.2 to 3.6 V at tt (extracted core).
+**Supply step.** A 0.3 V step on vdd in 1 us shortened the period in which it landed by 3.7%, and a 2.2 to 3.6 V step by 11.6% (extracted core, tt, code 16, probe decks not kept). Ideal decoupling at the pins did not change it, so the path was inside the core. In the drawing, vdd tracks ran beside the bias lines, the ramps and the stack nodes, and the bias-line MIMs had vbp and vbc on their lower plate, whose parasitic to the substrate holds a PMOS gate back while its source steps with vdd. An empty routing line on each side of those nets and vdd on the lower plate of the MIMs brought the 0.3 V step to 2.4%. What was left is the charge that a vdd step pushes into vbp, the reference's bias and stack2, which reaches iref and is copied into the ramps. A 0.26 pF MIM from vdd to the cascode's source takes the same charge out of the cascode's current in the same step. The supply_step bench gives 0.34% for the 0.3 V step and 0.53% for 2.2 to 3.6 V at tt (extracted core).
 
 ## Testbenches and ngspice
 
@@ -77,8 +77,6 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 **Operating point over mismatch.** A 30-sample mismatch run of osc at tt lost 3 runs, whose operating point turned to NaN in every stepping method. gmin and abstol made no difference, while any small change to the circuit or the Newton path (noopiter, no .ic on q, the mismatch of any one block switched off) let the same sample run, so the cause was not in one device of the IP. It was the clock load: the four sg13g2_dfrbp_1 flip-flops had RESET_B tied high, so their slave latches left the operating point a choice of states. With each slave latch started at 0 by .ic, all 30 samples of the first build's circuit ran (operating point and the first 30 us, study decks not kept). An .ic on Q alone left one sample failing, since Q does not drive the latch.
 
 **Breakpoints and the PNP.** Holding the flip-flops in reset through the operating point and releasing them at 1 us also cured the operating point, but the release was a breakpoint, and at -20 C the drift runs then stopped with 'timestep too small' at the pnpMPA of the reference, 50 ns after it (and once at the osc bench's stop at 0.2 ms). A tighter vntol (1e-7 V) let four such runs finish but not a fifth, so the release was dropped for the .ic above, and vntol stays at 1e-7 V in the configuration. The decks that ramp the supply from 0 V failed at -20 C with the flip-flops in reset as well, so they load clk with the 12 fF of four clock pins.
-
-**Operating point of the enabled oscillator.** With the up-shifters, the vddl sense and the supply-step fixes in, the operating point of every bench that starts enabled (osc, standby, supply_step, sequencing_drop) failed at ss in every stepping method, with KLU reporting a singular matrix at a different node each time (the feed resistor's internal node, the branch, a bulk or noise node of a PSP device). Either set of changes alone converged. Each of the following let some of the failing runs converge and broke others: a 1e12 to 1e14 ohm shunt on every node (1e12 ohm also added 2.1 nA to the standby current at ff), a smaller gmin factor, more gmin and source steps, the sparse solver, ideal resistors in place of the kit's, a transient operating point, and starting values for 114 nodes taken from tt. Direct Newton from zero already failed at tt, where gmin stepping saved it. Those benches now ramp vdd from 0 V in 20 us, whose operating point converges at every corner, and take their figures after the clock has settled (to 0.001% by the fourth period at ss, 230 us). The osc window starts at 0.25 ms, and the run is 0.7 ms in place of 0.55 ms.
 
 **Supply ramp with vddl.** Ramping vddl with vdd stopped with 'timestep too small' at ss, 62 us in, as a slow clk edge reached the flip-flops. The start-up decks keep vddl up from the start and ramp vdd only.
 
