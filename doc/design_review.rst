@@ -180,3 +180,68 @@ The revised trim law and the VEB branch were read by one reviewer who had no par
      - No row
      - shuteye.trim takes repeated --count and --code pairs, predicts from the first, and keeps the closer of the later ones.
      - tests/test_trim.py.
+
+Review of the landed design
+---------------------------
+
+With every row of the specification met on the extracted core, the landed design was reviewed by reading its netlists, benches and documents, and by runs outside CI on a clean clone. These are the cases that review found, and the plan beyond the specification that followed from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - en driven high at 1.2 V by the always-on logic read as low at 3.0 V, so clk never started, and the latch and one enable inverter drew 57 uA at tt. Each trim pin at 1.2 V added a half-on inverter.
+     - Breaks function and current for every integrator
+     - en and trim0 to trim4 enter through one up_shifter each (sg13_hv, a latch with NMOS keepers and a clear, no static current), and every bench drives them from vddl-level sources through 10 kohm.
+     - osc, settle, standby, the start-up benches and every other bench of signoff/shuteye.toml, at every corner. The up_shifter bench and its rows.
+   * - 19
+     - en falling 20 ns after a rising clk edge left a 20 ns high phase, and the first periods after en were 27 to 44% short.
+     - Runt clock into the always-on logic
+     - clock_gate (sg13_hv, on vdd ahead of the level shifter) holds clk low until the third rising edge of the latch, and ready rises with the first clean edge. A falling en is held off until the high phase ends.
+     - clean_clock at every corner (en falling at 1%, 50% and 99% of a high phase and en rising), with rows on the shortest phase and on edges after en low has taken effect.
+   * - 20
+     - The kit varies rhigh and rppd independently, and at the 3-sigma ratios (rhigh 1700 with rppd 248, rhigh 1078 with rppd 270) ref_supply read up to 1.06% at ff and 1.97% in the worst of 8 samples.
+     - Margin on ref_supply gone at 3 sigma of the ratio
+     - The ladder taps, output widths and branch were fitted again over both splits, supply, temperature and the corners.
+     - ref_supply and ref_temp run both splits themselves by alterparam on the extracted core, at every corner over 8 samples (rows ref_supply_split and ref_temp_split).
+   * - 21
+     - Drift was signed off on nominal parts only, while mismatch of M1 against the output cells moves the temperature balance part by part.
+     - Risk to drift on silicon
+     - The drift bench was run over 8 mismatch samples at tt with a seed other than CI's, and the worst sample stands in the datasheet.
+     - That run, outside CI.
+   * - 22
+     - The up-shifter's hardest case is ss, -20 C, vdd 3.6 V against vddl 1.08 V, with 0.38 V of overdrive on the input pair against 2.9 V on the latch PMOS.
+     - Breaks function at a supply combination
+     - The pair is 2/0.6 um against 0.3/10 um latch loads, so the pair wins by a wide margin at that corner.
+     - The up_shifter bench, which sweeps vdd from 2.2 to 3.6 V at every corner with that corner's vddl over 8 samples (rows up_shifter_high, up_shifter_low, up_shifter_static and their mismatch rows).
+   * - 23
+     - With vdd up and vddl at 0 V, or vddl lost while running, both inputs of a cross-coupled shifter are 0 V, so it keeps any state and en may land high.
+     - Breaks standby and power sequencing
+     - vddl_sense pulls dead up by one bias unit while the core runs without vddl, holds it at vdd once raised, and clears every shifter and clk. A first version let dead stop at 0.83 V, which left a trim shifter fighting its clear with 1.2 uA (design notes).
+     - sequencing_up (vdd ramped with vddl at 0 V and no .ic on the shifters) and sequencing_drop (vddl lost while running), at ss and ff over 8 samples, with rows on current, en and clk.
+   * - 24
+     - With vref gone the latch sits at q = qb = 1, so a high phase never ends, and an en that waits for it never acts: 0.41 uA instead of the standby figure.
+     - Breaks standby in a shut-down order
+     - The clock gate ends a high phase that lasts too long from the ramps themselves (a ramp charging well past the threshold), a bound that does not depend on vref.
+     - vref_loss at every corner (vref to 0 V at 0.5 ms, en low at 0.6 ms, clk low and the current under 10 nA by 0.8 ms).
+   * - 25
+     - A clock gate of standard cells on vddl would leak about 19 nA per flip-flop at ff and 70 C.
+     - Breaks standby at ff
+     - The gate and its state are sg13_hv devices on vdd.
+     - standby at every corner with the gate in.
+   * - 26
+     - Whole-oscillator drift at two resistor ratios would add about 46 minutes to CI.
+     - Breaks the CI time
+     - The splits run as DC sweeps of the extracted core, since the ratio moves the frequency only through the reference current.
+     - The timed clean-clone CI run.
+   * - 27
+     - A vdd step while running shortened the period in which it landed by 4.5% for 3.0 to 3.3 V and 13.7% for 2.2 to 3.6 V at tt.
+     - One short period on a supply transient
+     - The drawn core kept vdd tracks away from the bias lines, ramps and stack nodes, the bias-line MIMs have vdd on their lower plate, and a 0.26 pF MIM from vdd to the cascode's source cancels the charge that a step pushes into iref (design notes, Supply step).
+     - supply_step at every corner, with a row of 1% on the 0.3 V step and the 2.2 to 3.6 V step printed beside it.
