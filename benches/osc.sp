@@ -17,6 +17,15 @@ cvddl vddl 0 100p
 ven en_src 0 {vddl}
 ren en_src en 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+* Each up-shifter's latch starts in the state of its pin. At ff the
+* operating point otherwise failed every stepping method, since the
+* en shifter's latch could settle disabled.
+.ic v(xosc.xup_en.x)={vdd} v(xosc.xup_en.xb)=0
+.ic v(xosc.xup_trim0.x)={vdd*(floor(code/1)-2*floor(code/2))} v(xosc.xup_trim0.xb)={vdd*(1-(floor(code/1)-2*floor(code/2)))}
+.ic v(xosc.xup_trim1.x)={vdd*(floor(code/2)-2*floor(code/4))} v(xosc.xup_trim1.xb)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
+.ic v(xosc.xup_trim2.x)={vdd*(floor(code/4)-2*floor(code/8))} v(xosc.xup_trim2.xb)={vdd*(1-(floor(code/4)-2*floor(code/8)))}
+.ic v(xosc.xup_trim3.x)={vdd*(floor(code/8)-2*floor(code/16))} v(xosc.xup_trim3.xb)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
+.ic v(xosc.xup_trim4.x)={vdd*(floor(code/16)-2*floor(code/32))} v(xosc.xup_trim4.xb)={vdd*(1-(floor(code/16)-2*floor(code/32)))}
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
@@ -38,7 +47,7 @@ xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
 * Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
 * leave the operating point a choice of states, and it failed in about one
 * mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
-* after which the nA-level PNP of the reference stopped it at -20 C.
+* after which runs at -20 C stopped with 'timestep too small'.
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
