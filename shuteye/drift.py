@@ -43,13 +43,12 @@ def simulate(folder, code, vdd, temp, expected_hz=SLOWEST_HZ):
     vddl = float(spice.environment("SIGNOFF_VDDL"))
     circuit = spice.osc_circuit()
 
-    def deck(option, step):
+    def deck(step):
         control = _CONTROL.format(stop=stop_time(expected_hz), step=step, settle=SETTLE_S,
                                   last=WINDOW_PERIODS + 1, periods=WINDOW_PERIODS)
         return "\n".join([
             f"shuteye-clock drift run {name}",
             spice.header(keep_supply=False),
-            option,
             *spice.osc_includes(),
             f".temp {temp}",
             f".param vdd={vdd} vddl={vddl} code={code}",

@@ -172,11 +172,10 @@ def ramp_run(folder, code, current):
     """Period, ramp times and vref of the whole oscillator on transistors at one code."""
     circuit = spice.osc_circuit()
 
-    def deck(option, step):
+    def deck(step):
         return "\n".join([
             f"shuteye-clock ramp run at code {code}",
             spice.header(),
-            option,
             *spice.osc_includes(),
             f".param code={code}",
             circuit,

@@ -70,27 +70,24 @@ def osc_circuit():
     raise BenchError("benches/osc.sp has no .control block")
 
 
-# A run that stops on a failed operating point or 'timestep too small' is
-# repeated with other Newton and time-step settings. Each attempt simulates
-# the same circuit, so any attempt that finishes is valid.
-RETRIES = (
-    ("", "1u"),
-    (".option noopiter", "1u"),
-    ("", "50n"),
-    (".option noopiter", "50n"),
-)
+# A run that stops with 'timestep too small' is run once more with the step
+# held to 50 ns, which costs about six times the run time. The stops come at
+# clk edges into the flip-flop clock pins of the load, and ngspice names the
+# reference's pnpMPA only because it is the one device of the netlist that
+# reports its own convergence (design notes, Breakpoints and the PNP).
+RETRY_STEP = "50n"
 
 
 def run_retried(folder, name, deck, names):
-    """Figures of the first attempt that prints every name; deck(option, step) writes each attempt."""
-    for attempt, (option, step) in enumerate(RETRIES):
-        tag = name if attempt == 0 else f"{name}_retry{attempt}"
-        found = run(folder, tag, deck(option, step))
+    """Figures of the first run that prints every name; deck(step) writes each run."""
+    for attempt, step in enumerate(("1u", RETRY_STEP)):
+        tag = name if attempt == 0 else f"{name}_retry"
+        found = run(folder, tag, deck(step))
         if found is not None and all(key in found for key in names):
             if attempt:
-                print(f"# {name}: finished on retry {attempt}", flush=True)
+                print(f"# {name}: finished on the retry with a {RETRY_STEP}s step limit", flush=True)
             return {key: number(found, key, tag) for key in names}
-    raise BenchError(f"{name}: no {', '.join(names)} after {len(RETRIES)} attempts (see {name}*.log)")
+    raise BenchError(f"{name}: no {', '.join(names)} after one retry (see {name}*.log)")
 
 
 def osc_includes():
