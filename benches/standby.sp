@@ -41,7 +41,7 @@ vload vload 0 {vddl}
 * Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
 * leave the operating point a choice of states, and it failed in about one
 * mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
-* after which the nA-level PNP of the reference stopped it at -20 C.
+* after which runs at -20 C stopped with 'timestep too small'.
 xff1 q1 qn1 clk qn1 vload vload 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vload vload 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vload vload 0 sg13g2_dfrbp_1

@@ -11,7 +11,7 @@ vref vref_src 0 pwl(0 0 110u 0 111u 0.6)
 * Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
 * leave the operating point a choice of states, and it failed in about one
 * mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
-* after which the nA-level PNP of the reference stopped it at -20 C.
+* after which runs at -20 C stopped with 'timestep too small'.
 .ic v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1

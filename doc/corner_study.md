@@ -30,6 +30,6 @@ Every run that finished meets the rows that the configuration of the oscillator 
 Two runs of the study stopped at first. Both were run again alone, once each, and the table holds the reruns.
 
 - comparator at ff_hot_low and ff_wcs (70 C): the operating point failed every stepping method and the transient stopped with 'timestep too small'. The cause was the bench, not the circuit. With KLU, the enabled core at ff and 70 C failed its operating point whenever the deck held a B source that depends on a node, even one driving nothing, and the bench made its enable and release levels with two. They are plain PWL sources now, set for each supply by alter. The other four corners give the same delays as before.
-- startup at fs: the run stopped with 'timestep too small' at the reference's pnpMPA about 0.4 us after vref's edge at 110 us. It no longer stops (32.11 kHz), but that came with the stack2 pull-down of the reference (design notes, Current with en low), not from a fix of the stop itself. With that device the reference starts more slowly from en and the oscillator is not yet running when vref arrives at fs, while before it was toggling with vref at 0 V and the run stopped at one of those edges. A copy of the netlist without the device still stops. The hazard of the nA-level PNP after a fast edge (design notes, Breakpoints and the PNP) therefore remains, and any deck that puts a breakpoint on a running oscillator can meet it.
+- startup at fs: the run stopped with 'timestep too small' about 0.4 us after vref's edge at 110 us, and ngspice named the reference's pnpMPA. It no longer stops (32.11 kHz), because the stack2 pull-down of the reference (design notes, Current with en low) makes the reference start more slowly from en, and the oscillator is not yet running when vref arrives at fs. Before, it was toggling with vref at 0 V and the run stopped at one of those edges, and a copy of the current extracted netlist without the device still stops (at 102.49 us). The PNP is not the cause. The stop comes as clk falls into the four flip-flop clock pins of the load. None of four runs with 12 fF in place of the flip-flops stopped, and runs with a Verilog-A diode in place of the PNP still stopped at the same edges. ngspice names the pnpMPA because it is the one device of the netlist with a convergence test of its own (design notes, Stops named after the PNP). The unchanged deck on the current extracted core gives 32.558 kHz at fs.
 
 The other corners of the study were not rerun after the stack2 pull-down, so their rows are from the earlier netlist.

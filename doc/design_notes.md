@@ -58,7 +58,7 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Operating point at -20 C.** With en low almost every node is set by leakage, and the operating point at ss, 2.2 V and -20 C failed all its stepping methods. More iterations for the operating point and its source stepping (itl1 and itl6 at 500) let dynamic gmin stepping finish.
 
-**Operating point of the disabled oscillator.** Drift points often stopped in the operating point, where every node reads NaN after gmin and source stepping fail. With en low, the comparators' bias is off and most of their nodes are set by leakage alone, and the runs passed without the comparators or with an ideal current in place of the Nagata reference. Two changes fixed it. The osc bench (and the drift runs made from it) now starts with en high and solves the operating point with the latch and both capacitors held at 0 V by .ic, which gives the same steady frequency to five digits. The latch also pulls set_n and reset_n high while en is low, so the comparator outputs are defined when disabled. The settle bench still starts disabled and converges at every corner. The drift bench keeps a short list of other Newton and time-step settings (noopiter, a 50 ns step limit) for a run that still fails, and prints which run needed one. No run of the last CI needed one.
+**Operating point of the disabled oscillator.** Drift points often stopped in the operating point, where every node reads NaN after gmin and source stepping fail. With en low, the comparators' bias is off and most of their nodes are set by leakage alone, and the runs passed without the comparators or with an ideal current in place of the Nagata reference. Two changes fixed it. The osc bench (and the drift runs made from it) now starts with en high and solves the operating point with the latch and both capacitors held at 0 V by .ic, which gives the same steady frequency to five digits. The latch also pulls set_n and reset_n high while en is low, so the comparator outputs are defined when disabled. The settle bench still starts disabled and converges at every corner. The drift and model benches run a deck that still stops once more with the step held to 50 ns, and print when they did (see Stops named after the PNP).
 
 **Measurement window at ss.** The osc bench measured eight periods from 1.0 ms in a 1.35 ms run, which is too short at ss (20.6 kHz). The run is now 1.5 ms.
 
@@ -70,7 +70,20 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Operating point over mismatch.** A 30-sample mismatch run of osc at tt lost 3 runs, whose operating point turned to NaN in every stepping method. gmin and abstol made no difference, while any small change to the circuit or the Newton path (noopiter, no .ic on q, the mismatch of any one block switched off) let the same sample run, so the cause was not in one device of the IP. It was the clock load: the four sg13g2_dfrbp_1 flip-flops had RESET_B tied high, so their slave latches left the operating point a choice of states. With each slave latch started at 0 by .ic, all 30 samples of the first build's circuit ran (operating point and the first 30 us, study decks not kept). An .ic on Q alone left one sample failing, since Q does not drive the latch.
 
-**Breakpoints and the PNP.** Holding the flip-flops in reset through the operating point and releasing them at 1 us also cured the operating point, but the release was a breakpoint, and at -20 C the drift runs then stopped with 'timestep too small' at the pnpMPA of the reference, 50 ns after it (and once at the osc bench's stop at 0.2 ms). A tighter vntol (1e-7 V) let four such runs finish but not a fifth, so the release was dropped for the .ic above, and vntol stays at 1e-7 V in the configuration. The decks that ramp the supply from 0 V failed at -20 C with the flip-flops in reset as well, so they load clk with the 12 fF of four clock pins.
+**Breakpoints and the PNP.** Holding the flip-flops in reset through the operating point and releasing them at 1 us also cured the operating point, but the release was a breakpoint, and at -20 C the drift runs then stopped with 'timestep too small' 50 ns after it, naming the pnpMPA of the reference (and once at the osc bench's stop at 0.2 ms). A tighter vntol (1e-7 V) let four such runs finish but not a fifth, so the release was dropped for the .ic above, and vntol stays at 1e-7 V in the configuration. The decks that ramp the supply from 0 V failed at -20 C with the flip-flops in reset as well, so they load clk with the 12 fF of four clock pins.
+
+**Stops named after the PNP.** ngspice names the reference's pnpMPA in these stops, but the PNP is not their cause. We reproduced one with the startup bench at the fs corner of the corner study (fs MOS, typical passives, 3.0 V, 27 C) on a copy of the extracted core without the stack2 pull-down. The run stopped at 102.49 us, just as clk began to fall into the four flip-flop clock pins, while vref was still 0 V and the oscillator toggled with q crossing mid-rail slowly. At that point the PNP carried 2.84 nA, and stack1 had stayed between 0.5812 and 0.5841 V since 90 us (fastest slope 0.28 V/us), so no edge came near reversing the emitter junction. Since one run says little about a stop that moves with the time grid, each case below was run at step limits of 1, 0.8, 0.6 and 1.2 us (copy of the extracted core, fs).
+
+| Case | Runs that stopped |
+|---|---|
+| Startup deck as it is | 1 of 4 (102.49 us) |
+| en and vdd from PWL sources instead of B sources | 3 of 4 (108.98 us) |
+| Startup deck, pnpMPA replaced by a Verilog-A diode of the same saturation current | 2 of 4 (102.49 and 108.97 us), naming node vdd |
+| PWL sources, 12 fF on clk instead of the four flip-flops | 0 of 4 |
+
+ngspice names the instance whose own convergence test failed last. In this netlist only the pnpMPA uses one of ngspice's built-in models, which carry such a test. The transistors, the standard cells and the rppd and rhigh resistors are OSDI models, which never name themselves. So every stop that does not end on a node check is charged to the PNP, and without it the same edges name a quiet node, as in Timestep too small at latch edges. The trigger is the clk edge into the flip-flop clock pins. Circuit changes at the PNP were tried first, each at the 1 us step limit. A cap_cmim of 10 x 10 or 20 x 20 um from stack1 to vss, or of 10 x 10 um from stack2 to vss, made the operating point of the copy fail, because without the pull-down the disabled stack is set by leakage alone (with the pull-down, 10 x 10 um on stack1 ran at 32.558 kHz). A plain 150 or 300 fF capacitor on stack1, or a base resistance held at 700 ohm (irb dropped from the model), let the run finish, but so does the unchanged deck at any other step limit. None of these reaches the cause, so the reference and its drawing are unchanged. A 50 ns step limit ran both stopped cases of the copy tried (1 and 0.8 us with PWL sources, 32.557 kHz), at 4.6 minutes each against 45 s, so the drift and model benches keep that as their one retry.
+
+**Operating point with the up-shifters.** Once the en and trim pins moved to the vddl domain, the first drift run at ff (code 16, 3.0 V, 27 C, extracted core) failed its operating point in every stepping method and then in the transient operating point. It failed the same way with noopiter, with a 50 ns step limit and with both, so the retry list of the drift bench could not run it either. A plain op of the same deck, which ignores .ic, converged. With the en shifter's latch held by .ic as well (x at vdd, xb at 0), dynamic gmin stepping finished, so the trouble was the free latch of the shifter that enables everything else while the rest of the loop is held. The osc bench now starts each up-shifter's latch in the state of its pin.
 
 **Supply ramp with vddl.** Ramping vddl with vdd stopped with 'timestep too small' at ss, 62 us in, as a slow clk edge reached the flip-flops. The start-up decks keep vddl up from the start and ramp vdd only.
 
