@@ -81,9 +81,9 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 | Startup deck, pnpMPA replaced by a Verilog-A diode of the same saturation current | 2 of 4 (102.49 and 108.97 us), naming node vdd |
 | PWL sources, 12 fF on clk instead of the four flip-flops | 0 of 4 |
 
-ngspice names the instance whose own convergence test failed last. In this netlist only the pnpMPA uses one of ngspice's built-in models, which carry such a test. The transistors, the standard cells and the rppd and rhigh resistors are OSDI models, which never name themselves. So every stop that does not end on a node check is charged to the PNP, and without it the same edges name a quiet node, as in Timestep too small at latch edges. The trigger is the clk edge into the flip-flop clock pins. Circuit changes at the PNP were tried first, each at the 1 us step limit. A cap_cmim of 10 x 10 or 20 x 20 um from stack1 to vss, or of 10 x 10 um from stack2 to vss, made the operating point of the copy fail, because without the pull-down the disabled stack is set by leakage alone (with the pull-down, 10 x 10 um on stack1 ran at 32.558 kHz). A plain 150 or 300 fF capacitor on stack1, or a base resistance held at 700 ohm (irb dropped from the model), let the run finish, but so does the unchanged deck at any other step limit. None of these reaches the cause, so the reference and its drawing are unchanged. A 50 ns step limit ran both stopped cases of the copy tried (1 and 0.8 us with PWL sources, 32.557 kHz), at 4.6 minutes each against 45 s, so the drift and model benches keep that as their one retry.
+ngspice names the instance whose own convergence test failed last. In this netlist the pnpMPA is the only device on one of ngspice's built-in semiconductor models, which carry such a test. The transistors, the standard cells and the rppd and rhigh resistors are OSDI models, which never name themselves. So every stop that does not end on a node check is charged to the PNP, and without it the same edges name a quiet node, as in Timestep too small at latch edges. The trigger is the clk edge into the flip-flop clock pins. Circuit changes at the PNP were tried first, each at the 1 us step limit. A cap_cmim of 10 x 10 or 20 x 20 um from stack1 to vss, or of 10 x 10 um from stack2 to vss, made the operating point of the copy fail, because without the pull-down the disabled stack is set by leakage alone (with the pull-down, 10 x 10 um on stack1 ran at 32.558 kHz). A plain 150 or 300 fF capacitor on stack1, or a base resistance held at 700 ohm (irb dropped from the model), let the run finish, but so does the unchanged deck at the three other step limits. None of these reaches the cause, so the reference and its drawing are unchanged. A 50 ns step limit ran both stopped cases of the copy tried (1 and 0.8 us with PWL sources, 32.557 kHz), at 4.6 minutes each against 45 s, so the drift and model benches keep that as their one retry.
 
-**Operating point with the up-shifters.** Once the en and trim pins moved to the vddl domain, the first drift run at ff (code 16, 3.0 V, 27 C, extracted core) failed its operating point in every stepping method and then in the transient operating point. It failed the same way with noopiter, with a 50 ns step limit and with both, so the retry list of the drift bench could not run it either. A plain op of the same deck, which ignores .ic, converged. With the en shifter's latch held by .ic as well (x at vdd, xb at 0), dynamic gmin stepping finished, so the trouble was the free latch of the shifter that enables everything else while the rest of the loop is held. The osc bench now starts each up-shifter's latch in the state of its pin.
+**Operating point with the up-shifters.** Once the en and trim pins moved to the vddl domain, the first drift run at ff (code 16, 3.0 V, 27 C, extracted core) failed its operating point in every stepping method and then in the transient operating point. It failed the same way with noopiter, with a 50 ns step limit and with both, so the retry list of the drift bench could not run it either. A plain op of the same deck, which ignores .ic, converged. With the en shifter's latch held by .ic as well (x at vdd, xb at 0), dynamic gmin stepping finished, so the trouble was the free latch of the shifter that enables everything else while the rest of the loop is held. The osc bench now starts each up-shifter's latch in the state of its pin, and the drift bench at ff ran without a retry (code 9, 32.476 kHz, drift 1.43%, extracted core). The osc bench at tt reads 32.575 kHz and 0.4132 uA with these .ic lines and 32.575 kHz and 0.4134 uA without them.
 
 **Supply ramp with vddl.** Ramping vddl with vdd stopped with 'timestep too small' at ss, 62 us in, as a slow clk edge reached the flip-flops. The start-up decks keep vddl up from the start and ramp vdd only.
 
