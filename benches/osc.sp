@@ -17,9 +17,9 @@ cvddl vddl 0 100p
 ven en_src 0 {vddl}
 ren en_src en 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
-* Each up-shifter's latch starts in the state of its pin. At ff the
-* operating point otherwise failed every stepping method, since the
-* en shifter's latch could settle disabled.
+* Each up-shifter's latch starts in the state of its pin. Left free while
+* the rest of the loop is held, the en shifter's latch made the operating
+* point at ff fail every stepping method.
 .ic v(xosc.xup_en.x)={vdd} v(xosc.xup_en.xb)=0
 .ic v(xosc.xup_trim0.x)={vdd*(floor(code/1)-2*floor(code/2))} v(xosc.xup_trim0.xb)={vdd*(1-(floor(code/1)-2*floor(code/2)))}
 .ic v(xosc.xup_trim1.x)={vdd*(floor(code/2)-2*floor(code/4))} v(xosc.xup_trim1.xb)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
