@@ -71,10 +71,10 @@ def osc_circuit():
 
 
 # A run that stops with 'timestep too small' is run once more with the step
-# held to 50 ns, which costs about six times the run time. The stops come at
-# clk edges into the flip-flop clock pins of the load, and ngspice names the
-# reference's pnpMPA only because it is the one device of the netlist that
-# reports its own convergence (design notes, Breakpoints and the PNP).
+# held to 50 ns, which costs about six times the run time. ngspice names the
+# reference's pnpMPA in these stops only because it is the one device of the
+# netlist with a convergence test of its own (design notes, Stops named after
+# the PNP).
 RETRY_STEP = "50n"
 
 
