@@ -83,7 +83,7 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 ngspice names the instance whose own convergence test failed last. In this netlist the pnpMPA is the only device on one of ngspice's built-in semiconductor models, which carry such a test. The transistors, the standard cells and the rppd and rhigh resistors are OSDI models, which never name themselves. So every stop that does not end on a node check is charged to the PNP, and without it the same edges name a quiet node, as in Timestep too small at latch edges. The trigger is the clk edge into the flip-flop clock pins. Circuit changes at the PNP were tried first, each at the 1 us step limit. A cap_cmim of 10 x 10 or 20 x 20 um from stack1 to vss, or of 10 x 10 um from stack2 to vss, made the operating point of the copy fail, because without the pull-down the disabled stack is set by leakage alone (with the pull-down, 10 x 10 um on stack1 ran at 32.558 kHz). A plain 150 or 300 fF capacitor on stack1, or a base resistance held at 700 ohm (irb dropped from the model), let the run finish, but so does the unchanged deck at the three other step limits. None of these reaches the cause, so the reference and its drawing are unchanged. A 50 ns step limit ran both stopped cases of the copy tried (1 and 0.8 us with PWL sources, 32.557 kHz), at 4.6 minutes each against 45 s, so the drift and model benches keep that as their one retry.
 
-That retry was needed once in the runs that checked it (drift at tt, ss, ff and model at all five corners, no mismatch, extracted core). The model bench's ramp run at code 31 at ss_bcs stopped at 6.926 us, again naming the pnpMPA, and finished on the retry. There is no fast edge there. clk is low, the PNP carries a steady 2.41 nA, and icha is at 0.536 V, ramping towards vref while comparator A starts to respond. The same deck stopped at the same time without the flip-flops (12 fF in their place) and with a 10 x 10 um cap_cmim from stack1 to vss. With a Verilog-A diode in place of the PNP, its saturation current set to give the PNP's 0.679 V at 2.41 nA at that corner, it stopped at 6.927 us and named node vdd. So this stop is not the PNP's either, and its cause is still open.
+That retry was needed once in the runs that checked it (drift at tt, ss, ff and ss_bcs, model at all five corners without mismatch, extracted core). The model bench's ramp run at code 31 at ss_bcs stopped at 6.926 us, again naming the pnpMPA, and finished on the retry. There is no fast edge there. clk is low, the PNP carries a steady 2.41 nA, and icha is at 0.536 V, ramping towards vref while comparator A starts to respond. The same deck stopped at the same time without the flip-flops (12 fF in their place) and with a 10 x 10 um cap_cmim from stack1 to vss. With a Verilog-A diode in place of the PNP, its saturation current set to give the PNP's 0.679 V at 2.41 nA at that corner, it stopped at 6.927 us and named node vdd. So this stop is not the PNP's either, and its cause is still open.
 
 **Operating point with the up-shifters.** Once the en and trim pins moved to the vddl domain, the first drift run at ff (code 16, 3.0 V, 27 C, extracted core) failed its operating point in every stepping method and then in the transient operating point. It failed the same way with noopiter, with a 50 ns step limit and with both, so the retry list of the drift bench could not run it either. A plain op of the same deck, which ignores .ic, converged. With the en shifter's latch held by .ic as well (x at vdd, xb at 0), dynamic gmin stepping finished, so the trouble was the free latch of the shifter that enables everything else while the rest of the loop is held. The osc bench now starts each up-shifter's latch in the state of its pin, and the drift bench at ff ran without a retry (code 9, 32.476 kHz, drift 1.43%, extracted core). The osc bench at tt reads 32.575 kHz and 0.4132 uA with these .ic lines and 32.575 kHz and 0.4134 uA without them.
 
