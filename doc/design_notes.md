@@ -91,7 +91,7 @@ ngspice names the instance whose own convergence test failed last. In this netli
 
 That retry was needed once in the runs that checked it (drift at tt, ss, ff and ss_bcs, model at all five corners without mismatch, extracted core). The model bench's ramp run at code 31 at ss_bcs stopped at 6.926 us, again naming the pnpMPA, and finished on the retry. There is no fast edge there. clk is low, the PNP carries a steady 2.41 nA, and icha is at 0.536 V, ramping towards vref while comparator A starts to respond. The same deck stopped at the same time without the flip-flops (12 fF in their place) and with a 10 x 10 um cap_cmim from stack1 to vss. With a Verilog-A diode in place of the PNP, its saturation current set to give the PNP's 0.679 V at 2.41 nA at that corner, it stopped at 6.927 us and named node vdd. So this stop is not the PNP's either, and its cause is still open.
 
-**Operating point with the up-shifters.** Once the en and trim pins moved to the vddl domain, the first drift run at ff (code 16, 3.0 V, 27 C, extracted core) failed its operating point in every stepping method and then in the transient operating point. It failed the same way with noopiter, with a 50 ns step limit and with both, so the retry list of the drift bench could not run it either. A plain op of the same deck, which ignores .ic, converged. With the en shifter's latch held by .ic as well (x at vdd, xb at 0), dynamic gmin stepping finished, so the trouble was the free latch of the shifter that enables everything else while the rest of the loop is held. The osc bench now starts each up-shifter's latch in the state of its pin, and the drift bench at ff ran without a retry (code 9, 32.476 kHz, drift 1.43%, extracted core). The osc bench at tt reads 32.575 kHz and 0.4132 uA with these .ic lines and 32.575 kHz and 0.4134 uA without them.
+**Operating point with the up-shifters.** Once the en and trim pins moved to the vddl domain, the first drift run at ff (code 16, 3.0 V, 27 C, extracted core) failed its operating point in every stepping method and then in the transient operating point. It failed the same way with noopiter, with a 50 ns step limit and with both, so the retry list of the drift bench could not run it either. A plain op of the same deck, which ignores .ic, converged. With the en shifter's latch held by .ic as well (x at vdd, xb at 0), dynamic gmin stepping finished, so the trouble was the free latch of the shifter that enables everything else while the rest of the loop is held. The osc bench now starts each up-shifter's latch in the state of its pin, and the drift bench at ff ran without a retry (code 9, 32.476 kHz, drift 1.43%, extracted core). The osc bench at tt reads 32.575 kHz and 0.4132 uA with these .ic lines and 32.575 kHz and 0.4134 uA without them. The standby, supply_step and sequencing_drop benches, which also start enabled, failed their operating point at ss in the same way, and with every other remedy tried (a 1e12 to 1e14 ohm shunt on every node, a smaller gmin factor, more gmin and source steps, the sparse solver, starting values for 114 nodes taken from tt), each of which let some runs converge and broke others. They start the shifter latches by .ic as well, and converge at ss (8 of 8 samples of sequencing_drop).
 
 **Supply ramp with vddl.** Ramping vddl with vdd stopped with 'timestep too small' at ss, 62 us in, as a slow clk edge reached the flip-flops. The start-up decks keep vddl up from the start and ramp vdd only.
 
