@@ -21,24 +21,25 @@ xrin top nin vss rhigh w=0.5u l=48.16u b=171
 xm1 bottom nin vss vss sg13_hv_nmos w=14u l=3u
 
 * ladder, 1.6 Mohm of rppd in all
-* Tap positions and output widths were fitted together for a flat sum from
-* 2.2 to 3.6 V at every corner, each at its own temperature. Change them only
-* as a set. The ladder is rppd because the sum follows n VT over the ladder
+* Tap positions, output widths and the branch were fitted together for a flat
+* sum from 2.2 to 3.6 V and -20 to 70 C at every corner, and with rppd/rhigh
+* at 0.76 and 1.31 of typical, since the tap drops follow that ratio. Change
+* them only as a set (scripts/fit_reference.py). The ladder is rppd because the sum follows n VT over the ladder
 * resistance, and rhigh's falling resistance would double its temperature rise.
-* Each part is one bent PCell, l per leg, for the fitted 338, 458, 1223 and
-* 1233 um.
-xr1 nin tap1 vss rppd w=0.5u l=83.95u b=3
-xr2 tap1 tap2 vss rppd w=0.5u l=75.73u b=5
-xr3 tap2 tap3 vss rppd w=0.5u l=101.25u b=11
-xr4 tap3 bottom vss rppd w=0.5u l=102.08u b=11
+* Each part is one bent PCell, l per leg, for the fitted 336, 474, 1241 and
+* 1218 um.
+xr1 nin tap1 vss rppd w=0.5u l=83.45u b=3
+xr2 tap1 tap2 vss rppd w=0.5u l=78.39u b=5
+xr3 tap2 tap3 vss rppd w=0.5u l=102.75u b=11
+xr4 tap3 bottom vss rppd w=0.5u l=100.83u b=11
 
 * output cells, same length as M1 so the corners do not move their weights
 * The sum rises about 32% from -20 to 70 C and carries about 57% of iref.
-xout1 sum tap1 vss vss sg13_hv_nmos w=6.4u l=3u
-xout2 sum tap2 vss vss sg13_hv_nmos w=7u l=3u
-xout3 sum tap3 vss vss sg13_hv_nmos w=11.1u l=3u
-xout4 sum bottom vss vss sg13_hv_nmos w=13.9u l=3u
-xout5 sum bottom vss vss sg13_hv_nmos w=13.9u l=3u
+xout1 sum tap1 vss vss sg13_hv_nmos w=6.33u l=3u
+xout2 sum tap2 vss vss sg13_hv_nmos w=6.92u l=3u
+xout3 sum tap3 vss vss sg13_hv_nmos w=11.12u l=3u
+xout4 sum bottom vss vss sg13_hv_nmos w=14.72u l=3u
+xout5 sum bottom vss vss sg13_hv_nmos w=14.72u l=3u
 
 * cascode, holds sum near 0.5 V
 xcas iref stack2 sum vss sg13_hv_nmos w=4u l=1u
@@ -53,11 +54,11 @@ xcomp sum vdd cap_cmim w=13.2u l=13.2u
 * replica cells, about 6 nA
 * A scaled copy of the sum on the same taps, so the stack current is flat
 * over supply. L = 10 um keeps the drain effect small at vdd - 0.7 V.
-xrep1 bias tap1 vss vss sg13_hv_nmos w=0.85u l=10u
-xrep2 bias tap2 vss vss sg13_hv_nmos w=1u l=10u
+xrep1 bias tap1 vss vss sg13_hv_nmos w=0.84u l=10u
+xrep2 bias tap2 vss vss sg13_hv_nmos w=0.99u l=10u
 xrep3 bias tap3 vss vss sg13_hv_nmos w=1.65u l=10u
-xrep4 bias bottom vss vss sg13_hv_nmos w=2u l=10u
-xrep5 bias bottom vss vss sg13_hv_nmos w=2u l=10u
+xrep4 bias bottom vss vss sg13_hv_nmos w=2.12u l=10u
+xrep5 bias bottom vss vss sg13_hv_nmos w=2.12u l=10u
 
 * bias mirror and stack
 * stack2 is one VEB and one gate-source drop (about 1.1 V at 27 C). It biases
@@ -76,8 +77,8 @@ xpnp vss vss stack1 pnpMPA a=2p p=6u
 * corner and the balance holds at every corner. Its length against the output
 * widths sets the temperature slope, so trim both together.
 xfol iref stack2 source vss sg13_hv_nmos w=1u l=10u
-* Two bent PCells of 106 legs, 11000 um each of the fitted 22000 um.
-xrb1 source branch vss rppd w=0.5u l=103.05u b=105
-xrb2 branch vss vss rppd w=0.5u l=103.05u b=105
+* Two bent PCells of 106 legs, 10965 um each of the fitted 21930 um.
+xrb1 source branch vss rppd w=0.5u l=102.72u b=105
+xrb2 branch vss vss rppd w=0.5u l=102.72u b=105
 
 .ends nagata_ref

@@ -309,11 +309,11 @@ CASCODE_UNIT, CASCODE_ROW = (1.0, 2.0), 23
 # The kit's model takes leff = (b + 1) l + b (2 weff / 1.85 + ps) for a bent
 # PCell, and each piece's l is set so that leff meets the fitted straight
 # length within 0.01%. Every b is odd, so both heads sit at one end.
-LADDER = [(83.95, 3), (75.73, 5), (101.25, 11), (102.08, 11)]   # rppd, 338, 458, 1223 and 1233 um
+LADDER = [(83.45, 3), (78.39, 5), (102.75, 11), (100.83, 11)]   # rppd, 336, 474, 1241 and 1218 um
 LADDER_NODES = ["nin", "tap1", "tap2", "tap3", "bottom"]
 FEED = [(48.16, 171)]                                            # rhigh, 8400 um
 FEED_NODES = ["top", "nin"]
-BRANCH = [(103.05, 105), (103.05, 105)]                          # rppd, 11000 um each
+BRANCH = [(102.72, 105), (102.72, 105)]                          # rppd, 10965 um each
 BRANCH_NODES = ["source", None, "vss"]
 
 # cells about the centre that sum to zero, for odd twins
@@ -626,9 +626,9 @@ def reference_blocks(layout, shared):
             "C": ("vbp", "stack2", "sum"), "N": ("enb", "en", "vss"), "O": ("nin", "enb", "vss"),
             "D": ("vss", "vss", "vss"), "d": ("vss", "vss", "vss"),
             "P": ("stack2", "enb", "vss")}
-    sizes = {"M": (7.0, 3.0), "1": (3.2, 3.0), "2": (3.5, 3.0), "3": (5.55, 3.0), "4": (6.95, 3.0),
-             "5": (6.95, 3.0), "D": (7.0, 3.0),
-             "r1": (0.85, 10.0), "r2": (1.0, 10.0), "r3": (1.65, 10.0), "r4": (2.0, 10.0), "r5": (2.0, 10.0),
+    sizes = {"M": (7.0, 3.0), "1": (3.165, 3.0), "2": (3.46, 3.0), "3": (5.56, 3.0), "4": (7.36, 3.0),
+             "5": (7.36, 3.0), "D": (7.0, 3.0),
+             "r1": (0.84, 10.0), "r2": (0.99, 10.0), "r3": (1.65, 10.0), "r4": (2.12, 10.0), "r5": (2.12, 10.0),
              "d": (2.0, 10.0), "S": (4.0, 10.0), "F": (1.0, 10.0),
              "C": (4.0, 1.0), "N": (0.5, 0.6), "O": (0.5, 0.6), "P": (0.5, 0.6)}
     rows = [["C", "N", "O", "P"],
