@@ -54,11 +54,11 @@ xcomp sum vdd cap_cmim w=13.2u l=13.2u
 * replica cells, about 6 nA
 * A scaled copy of the sum on the same taps, so the stack current is flat
 * over supply. L = 10 um keeps the drain effect small at vdd - 0.7 V.
-xrep1 bias tap1 vss vss sg13_hv_nmos w=0.84u l=10u
-xrep2 bias tap2 vss vss sg13_hv_nmos w=0.99u l=10u
+xrep1 bias tap1 vss vss sg13_hv_nmos w=0.85u l=10u
+xrep2 bias tap2 vss vss sg13_hv_nmos w=1u l=10u
 xrep3 bias tap3 vss vss sg13_hv_nmos w=1.65u l=10u
-xrep4 bias bottom vss vss sg13_hv_nmos w=2.12u l=10u
-xrep5 bias bottom vss vss sg13_hv_nmos w=2.12u l=10u
+xrep4 bias bottom vss vss sg13_hv_nmos w=2u l=10u
+xrep5 bias bottom vss vss sg13_hv_nmos w=2u l=10u
 
 * bias mirror and stack
 * stack2 is one VEB and one gate-source drop (about 1.1 V at 27 C). It biases

@@ -22,12 +22,13 @@ JOBS = 2
 
 # today's design, the fixed starting point: ladder pieces and branch in um of
 # rppd, output widths in um (the last one twice, on the bottom tap)
-START = {"ladder": [338.0, 458.0, 1223.0, 1233.0], "outputs": [6.4, 7.0, 11.1, 13.9], "branch": 22000.0}
+START = {"ladder": [336.0, 474.0, 1241.0, 1218.0], "outputs": [6.33, 6.92, 11.12, 14.72], "branch": 21930.0}
+INPUT_WIDTH = 14.0
 
 # Each replica keeps today's ratio to its output, since the replicas bias the
 # stack and with it the VEB follower, and a change of 0.07 um in one replica
 # moved the supply change at tt by 0.07%.
-REPLICA_RATIO = [0.85 / 6.4, 1.0 / 7.0, 1.65 / 11.1, 2.0 / 13.9]
+REPLICA_RATIO = [0.85 / 6.33, 1.0 / 6.92, 1.65 / 11.12, 2.0 / 14.72]
 REPLICA_MIN = 0.5
 
 # (MOS corner, passive corner, temperature, supply, resistor states)
@@ -49,8 +50,11 @@ ICH_BAND = 0.04
 TEMP_WEIGHT = 0.5
 
 
-def reference(design):
-    """circuits/nagata_ref.spice with the design's ladder, widths and branch, resistors straight."""
+def reference(design, scale=1.0):
+    """circuits/nagata_ref.spice with the design's ladder, widths and branch, resistors straight.
+
+    scale widens M1 from INPUT_WIDTH, and the replicas keep their width against the scaled outputs.
+    """
     text = (ROOT / "circuits/nagata_ref.spice").read_text()
     ladder = design["ladder"]
     nodes = ["nin", "tap1", "tap2", "tap3", "bottom"]
@@ -67,9 +71,11 @@ def reference(design):
         elif re.fullmatch(r"xout[1-5]", word):
             width = design["outputs"][min(int(word[4]), 4) - 1]
             line = re.sub(r"w=\S+", f"w={width:.4f}u", line)
+        elif word == "xm1":
+            line = re.sub(r"w=\S+", f"w={INPUT_WIDTH * scale:.4f}u", line)
         elif re.fullmatch(r"xrep[1-5]", word):
             k = min(int(word[4]), 4) - 1
-            width = max(REPLICA_MIN, REPLICA_RATIO[k] * design["outputs"][k])
+            width = max(REPLICA_MIN, REPLICA_RATIO[k] * design["outputs"][k] / scale)
             line = re.sub(r"w=\S+", f"w={width:.4f}u", line)
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -109,11 +115,11 @@ def deck(folder, process, passive, temp, vdd, states):
         ".control", *control, ".endc", ".end", ""])
 
 
-def evaluate(design, folder):
+def evaluate(design, folder, scale=1.0):
     """Figures of one design at every condition: supply change and temperature span, in %."""
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
-    (folder / "nagata_ref.spice").write_text(reference(design))
+    (folder / "nagata_ref.spice").write_text(reference(design, scale))
 
     def one(condition):
         process, passive, temp, vdd, states = condition
@@ -210,17 +216,21 @@ def main(argv):
     parser.add_argument("--start", type=Path, help="JSON design to start from (default: today's)")
     parser.add_argument("--evaluations", type=int, default=200)
     parser.add_argument("--step", type=float, default=0.08, help="first simplex step, in natural log")
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="M1 width over 14 um; the start's outputs are scaled with it")
     parser.add_argument("--check", action="store_true", help="evaluate the start only")
     args = parser.parse_args(argv)
 
     start = json.loads(args.start.read_text()) if args.start else START
+    if not args.start:
+        start = dict(start, outputs=[width * args.scale for width in start["outputs"]])
     folder = args.folder.resolve()
     log = []
 
     def function(vector):
         design = unpack(vector)
         try:
-            figures = evaluate(design, folder / "run")
+            figures = evaluate(design, folder / "run", args.scale)
         except spice.BenchError as error:
             print(f"# {error}", flush=True)
             return math.inf
