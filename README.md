@@ -25,7 +25,7 @@ The datasheet for a designer who integrates the IP is doc/datasheet.md.
 
 ## Design
 
-The reference sums five Nagata cells on the taps of one rppd ladder, fed from vdd through 27 Mohm of rhigh, so the sum is flat over supply. That sum rises with temperature as n VT does, and it carries about 57% of the reference current. The rest comes from a VEB branch: an NMOS follower on a pnpMPA and an NMOS diode leaves about 0.5 V, VEB less a few VT, across 22,000 um of rppd, and that current falls with temperature. The two are weighted so that the slopes cancel, and since both follow rppd, the balance holds at every resistor corner. The specification asks for the temperature compensation to come from the choice of output lengths. The cell study (doc/nagata_cell.md) showed that no output of 1 um or longer has a temperature coefficient of the other sign, and that shorter outputs move with the MOS corner by up to 2.3 times, so the compensation comes from the VEB branch instead.
+The reference sums five Nagata cells on the taps of one rppd ladder, fed from vdd through 27 Mohm of rhigh, so the sum is flat over supply. That sum rises with temperature as n VT does, and it carries about 57% of the reference current. The rest comes from a VEB branch: an NMOS follower on a pnpMPA and an NMOS diode leaves about 0.5 V, VEB less a few VT, across 21,930 um of rppd, and that current falls with temperature. The two are weighted so that the slopes cancel, and since both follow rppd, the balance holds at every resistor corner. The specification asks for the temperature compensation to come from the choice of output lengths. The cell study (doc/nagata_cell.md) showed that no output of 1 um or longer has a temperature coefficient of the other sign, and that shorter outputs move with the MOS corner by up to 2.3 times, so the compensation comes from the VEB branch instead.
 
 The trim mirror takes the reference current into its diode side, a base of 59 units and four groups of 2, 4, 8 and 16 units on trim0 to trim3 that are on while their bit is low. The MSB, trim4, adds 15 units to the 28 of each charging output, and the same split to the comparators' bias through the switched line vbcm, so their delay keeps scaling with the charging current. The frequency is proportional to N(k)/U(k) and rises with the code:
 

@@ -28,22 +28,22 @@ Every resistor of the reference is drawn as bent PCells (w = 0.5 um) with their 
 | Resistor | Pieces | l per leg (um) | b | Fitted length (um) | leff, model (um) |
 |---|---|---|---|---|---|
 | xrin (rhigh) | 1 | 48.16 | 171 | 8400 | 8399.34 |
-| xr1 (rppd) | 1 | 83.95 | 3 | 338 | 337.98 |
-| xr2 (rppd) | 1 | 75.73 | 5 | 458 | 458.02 |
-| xr3 (rppd) | 1 | 101.25 | 11 | 1223 | 1223.00 |
-| xr4 (rppd) | 1 | 102.08 | 11 | 1233 | 1232.96 |
-| xrb1, xrb2 (rppd) | 2 | 103.05 | 105 | 22000 | 21999.28 |
+| xr1 (rppd) | 1 | 83.45 | 3 | 336 | 335.98 |
+| xr2 (rppd) | 1 | 78.39 | 5 | 474 | 473.98 |
+| xr3 (rppd) | 1 | 102.75 | 11 | 1241 | 1241.00 |
+| xr4 (rppd) | 1 | 100.83 | 11 | 1218 | 1217.96 |
+| xrb1, xrb2 (rppd) | 2 | 102.72 | 105 | 21930 | 21929.32 |
 
-The extracted netlist holds seven resistors (one rhigh and six rppd), against 1,058 segments when the resistors were straight segments joined in M1. It also holds 671 capacitors in place of about 7,800, because most of those sat on the segments' joins. Magic reads the branch pieces' legs as 103.076 um (0.025% long), which comes from the PCell's contact push at this bend count. The other pieces are read as drawn.
+The extracted netlist holds seven resistors (one rhigh and six rppd), against 1,058 segments when the resistors were straight segments joined in M1. It also holds 671 capacitors in place of about 7,800, because most of those sat on the segments' joins. Magic reads the branch pieces' legs as 102.699 um (0.02% short), which comes from the PCell's contact push at this bend count. The other pieces are read as drawn.
 
 | Figure | Value | Run |
 |---|---|---|
 | DRC (kit deck) | no violation | signoff run -j 2 signoff/core.toml |
 | LVS | match | signoff run -j 2 signoff/core.toml |
-| Area | 89,974 um2 (310 x 290 um), with the stack2 pull-down (design notes, Current with en low) | signoff run of signoff/core.toml in CI (shuteye_core.area_um2) |
+| Area | 97,824 um2 (316 x 310 um), with the sizes refitted over the resistor splits (design notes, Refit over the splits) | signoff run signoff/core.toml (shuteye_core.area_um2) |
 | Latch-up LU.b | no violation, worst 7.4 um | make lub |
-| Charging current at code 16, outputs at 0.3 V (nA), tt / ss / ff | 43.62 / 39.78 / 48.77 | signoff run -j 2 signoff/core.toml, extracted |
-| Same, schematic (nA) | 43.88 / 40.00 / 49.08 | signoff sim signoff/core.toml core --corner tt,ss,ff --schematic |
+| Charging current at code 16, outputs at 0.3 V (nA), tt / ss / ff | 43.26 / 39.70 / 48.21 | signoff run signoff/core.toml, extracted, refitted sizes |
+| Same, schematic (nA) | 43.50 / 39.92 / 48.52 | signoff sim signoff/core.toml core --corner tt,ss,ff --schematic |
 
 The drawn core was also run in the ref_supply and ref_temp benches, through `signoff sim` on a copy of the oscillator's configuration. With the straight segments the charging current at code 16 changed by 0.19, 0.17 and 0.42% from 2.2 to 3.6 V at tt, ss and ff (schematic 0.17, 0.19 and 0.57%), and by 0.30, 0.33 and 0.57% from -20 to 70 C at each corner's supply (schematic 0.32, 0.36 and 0.58%). With the bent PCells only ref_supply has been run again (`signoff sim signoff/shuteye.toml ref_supply --corner tt,ss,ff,ss_bcs,ff_wcs`, extracted with the units merged). The change is 0.15, 0.13 and 0.45% at tt, ss and ff and 0.18 and 0.34% at ss_bcs and ff_wcs, and ref_temp has not been run. The ngspice run times of ref_supply at tt, on a shared machine, were these.
 
