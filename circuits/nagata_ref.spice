@@ -44,12 +44,13 @@ xout5 sum bottom vss vss sg13_hv_nmos w=14.72u l=3u
 * cascode, holds sum near 0.5 V
 xcas iref stack2 sum vss sg13_hv_nmos w=4u l=1u
 
-* supply step compensation, about 0.26 pF
+* supply step compensation, about 0.31 pF
 * A vdd step couples into vbp, the bias node and stack2, and the charge that
 * they need reaches iref and is copied into the ramps, about 1% of a period
 * per 0.1 V. This capacitor takes the same charge out of the cascode's
-* current in the same step.
-xcomp sum vdd cap_cmim w=13.2u l=13.2u
+* current in the same step. The charge to cancel grows from ss to ff, and
+* 0.31 pF sits between the best values at ss (0.25 pF) and ff (0.37 pF).
+xcomp sum vdd cap_cmim w=14.4u l=14.4u
 
 * replica cells, about 6 nA
 * A scaled copy of the sum on the same taps, so the stack current is flat

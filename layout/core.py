@@ -644,7 +644,7 @@ def reference_blocks(layout, shared):
     # The feed is as wide as the NMOS block and stands behind it, and the
     # ladder and the branch are as tall as that stack.
     # The compensation capacitor uses Metal3 and up only, so it sits over the branch.
-    compensation = cap_block(layout, "core_reference_cap", [("sum", "vdd")], False, size=13.2)
+    compensation = cap_block(layout, "core_reference_cap", [("sum", "vdd")], False, size=14.4)
     compensation.over = True
     return [[nmos, pmos, feed], pnp, ladder, branch, compensation]
 
