@@ -16,7 +16,7 @@ cvddl vddl 0 100p
 * leakage defines, and its operating point often failed to converge.
 ven en_src 0 {vddl}
 ren en_src en 10k
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
@@ -32,7 +32,7 @@ rt4 t4_src trim4 10k
 vref vref_src 0 0.6
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
+xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
 * clk load: four flip-flop clock pins and a wire
 * Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
@@ -44,6 +44,10 @@ xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
 xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
+
+* ready load, one inverter input and a wire
+xready_load ready_n ready vddl 0 sg13g2_inv_1
+xwready ready 0 cparasitic c=10f
 
 .save v(clk) v(vddl) v(vref) i(vdd) i(vddl)
 

@@ -22,10 +22,13 @@ rt4 vddl trim4 10k
 vref vref_src 0 0.6
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
+xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
 * clk load, the four clock pins as their capacitance and a wire
 xwclk clk 0 cparasitic c=32f
+
+* ready load, one inverter input as its capacitance and a wire
+xwready ready 0 cparasitic c=13f
 
 .save v(clk) v(vdd) v(vddl) v(xosc.en_vdd) i(vdd) i(vddl)
 

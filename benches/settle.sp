@@ -16,17 +16,23 @@ rt4 vddl trim4 10k
 vref vref_src 0 0.6
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc
+xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk ready shuteye_osc
 * Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
 * leave the operating point a choice of states, and it failed in about one
 * mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
 * after which the nA-level PNP of the reference stopped it at -20 C.
-.ic v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+* The run latch and q start at 0 by .ic. With the clock gate in, the disabled
+* operating point failed every stepping method at tt.
+.ic v(xosc.run)=0 v(xosc.q)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
 xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
+
+* ready load, one inverter input and a wire
+xready_load ready_n ready vddl 0 sg13g2_inv_1
+xwready ready 0 cparasitic c=10f
 
 .save v(clk) v(vddl) v(en)
 

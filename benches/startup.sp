@@ -12,7 +12,9 @@ vref vref_src 0 pwl(0 0 110u 0 111u 0.6)
 * leave the operating point a choice of states, and it failed in about one
 * mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
 * after which the nA-level PNP of the reference stopped it at -20 C.
-.ic v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+* The run latch and q start at 0 by .ic. With the clock gate in, the disabled
+* operating point failed every stepping method at tt.
+.ic v(xosc.run)=0 v(xosc.q)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1

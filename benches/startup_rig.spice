@@ -18,7 +18,10 @@ ren en_drive en 10k
 rt4 vddl trim4 10k
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk shuteye_osc
+xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk ready shuteye_osc
 xwclk clk 0 cparasitic c=20f
+
+* ready load, one inverter input as its capacitance and a wire
+xwready ready 0 cparasitic c=13f
 
 .save v(clk) v(vddl)

@@ -1,0 +1,54 @@
+shuteye-clock shut-down with vref lost before en
+.include circuits/shuteye_osc.spice
+
+* supplies through 10 ohm, decoupled on chip
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 10
+cvdd vdd 0 100p
+vddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 10
+cvddl vddl 0 100p
+
+* en at vddl through 10 kohm, falling at 0.6 ms with a 100 ns edge, code 16
+* The run starts enabled with the latch and both capacitors at 0 V, as osc does.
+ven en_src 0 pwl(0 {vddl} 600u {vddl} 600.1u 0)
+ren en_src en 10k
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+rt4 vddl trim4 10k
+
+* vref switched off first, stepped to 0 V at 0.5 ms in 1 us
+vref vref_src 0 pwl(0 0.6 500u 0.6 501u 0)
+rref vref_src vref 100k
+
+xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk ready shuteye_osc
+
+* clk and ready loads on their own supply, as in the standby bench
+vload vload 0 {vddl}
+xff1 q1 qn1 clk qn1 vload vload 0 sg13g2_dfrbp_1
+xff2 q2 qn2 clk qn2 vload vload 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 vload vload 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 vload vload 0 sg13g2_dfrbp_1
+xwclk clk 0 cparasitic c=20f
+xready_load ready_n ready vload 0 sg13g2_inv_1
+xwready ready 0 cparasitic c=10f
+
+.save v(clk) v(ready) v(en) i(vdd) i(vddl)
+
+.control
+* Current, clk and ready from 0.8 to 0.9 ms, 0.2 ms after en falls.
+tran 100n 0.9m 0 1u
+meas tran idd_avg avg i(vdd) from=0.8m to=0.9m
+meas tran iddl_avg avg i(vddl) from=0.8m to=0.9m
+meas tran clk_max max v(clk) from=0.8m to=0.9m
+meas tran ready_max max v(ready) from=0.8m to=0.9m
+meas tran clk_last when v(clk)=0.3 fall=last
+let itotal = -1e9*(idd_avg + iddl_avg)
+let clk_mv = 1e3*clk_max
+let ready_mv = 1e3*ready_max
+let stopped = 1e6*clk_last
+echo "itotal_na = $&itotal"
+echo "clk_mv = $&clk_mv"
+echo "ready_mv = $&ready_mv"
+echo "clk_stop_us = $&stopped"
+.endc
+.end
