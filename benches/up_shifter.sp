@@ -12,7 +12,8 @@ rin in_src in 10k
 
 xdut vdd vddl 0 in out 0 up_shifter
 
-* en's load: the enable gates of the latch, the reference and the mirror, and a wire
+* en's load, kept at the 30 fF of the enable gates that it drove before the clock
+* gate took them over, which is more than the run latch's two gates and wire
 xwout out 0 cparasitic c=30f
 
 .save v(out) i(vdd) i(vddl)

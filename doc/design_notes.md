@@ -52,6 +52,16 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Kickback onto vref.** At each reset the ramp snaps to 0 V and the input pair pulls about 40 fC off vref, a 108 mV dip at the pin that recovered in about 0.3 us (tt). A first filter of 1 Mohm and 2 pF cut the dip at the pin to 1.1 mV, but the same charge flowed back as about 2.4 nA during the next ramp and lifted the threshold by 2.9 mV, -0.42% of frequency. 100 kohm of rhigh and 5 pF leave 2.9 mV at the pin and +0.5 mV on the threshold, -0.04% of frequency.
 
+## Clock gate
+
+**Runt at stop and short periods at start.** With en driving the latch, en falling 20 ns after a rising clk edge pulled q low at once and left a 20 ns high phase, and the first periods after en were 27 to 44% short while the bias lines settled. A run latch now enables the core and the latch in place of en. It holds on after en falls until q falls, so the last high phase is whole, and a count of three rising edges of q keeps clk low until the period is final. In the clean_clock bench at tt (core extracted, other blocks schematic) the shortest clk phase is 49.99% of the period, en falling at 1, 50 and 99% of the first clean high phase stops clk 15.2, 7.7 and 0.15 us later at the end of that phase, and no edge follows.
+
+**High phase that never ends.** With vref lost both comparator outputs fall, the latch sits at q = qb = 1, and a run latch that waits for q to fall never lets go, so the oscillator would stay on. Two stacked NMOS on each ramp pull det low once a ramp is well past any normal peak, which ends the wait. In the vref_loss bench at tt, ramp B had long passed that level when en fell at 0.6 ms, so clk fell at 599.8 us and the current from both supplies was 0.19 nA by 0.8 ms.
+
+**Operating point of the disabled oscillator, again.** With the gate in, the settle and clean_clock benches failed their operating point at tt in every stepping method, with a singular matrix at a resistor of the core. With the gate replaced by wires the same deck converged. The loop from run through the core and the latch back to run offers the solver a second state (run and q high) that only the timeout rules out at DC. Decks that start disabled now set run and q to 0 by .ic, and then converge.
+
+**A parameter in .ic.** `.ic v(node)={vdd}` was expanded into a number padded with spaces, and ngspice stopped with a syntax error. The decks that start enabled set the two low nodes of the last count stage (master3 and slave3) to 0 instead, which opens the gate at the operating point, so their measurement windows still start at 0.05 ms.
+
 ## Testbenches and ngspice
 
 **Timestep too small at latch edges.** The whole oscillator with four sg13g2_dfrbp_1 clock pins on clk stopped with 'timestep too small' at a random latch edge, naming a quiet node (en, trim0 or vdd). Without the flip-flops, or with other loads, it ran. Smaller gmin and abstol alone did not help. With trtol=1 it runs at every corner, at about twice the run time, and the benches feed both supplies through 10 ohm with 100 pF on chip.
