@@ -1,5 +1,6 @@
 shuteye-clock shut-down with vref lost before en
 .include circuits/shuteye_osc.spice
+.param code=16
 
 * supplies through 10 ohm, decoupled on chip
 vdd vdd_src 0 {vdd}
@@ -9,18 +10,28 @@ vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* en at vddl through 10 kohm, falling at 0.6 ms with a 100 ns edge, code 16
+* enable and trim pins at vddl levels through 10 kohm
+* en falls at 0.6 ms with a 100 ns edge.
 * The run starts enabled with the latch and both capacitors at 0 V, as osc does.
 ven en_src 0 pwl(0 {vddl} 600u {vddl} 600.1u 0)
 ren en_src en 10k
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
-rt4 vddl trim4 10k
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master1)=0 v(xosc.xgate.master2)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
+vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vt3 t3_src 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vt4 t4_src 0 {vddl*(floor(code/16)-2*floor(code/32))}
+rt0 t0_src trim0 10k
+rt1 t1_src trim1 10k
+rt2 t2_src trim2 10k
+rt3 t3_src trim3 10k
+rt4 t4_src trim4 10k
 
 * vref switched off first, stepped to 0 V at 0.5 ms in 1 us
 vref vref_src 0 pwl(0 0.6 500u 0.6 501u 0)
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk ready shuteye_osc
+xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
 * clk and ready loads on their own supply, as in the standby bench
 vload vload 0 {vddl}
