@@ -11,11 +11,12 @@ rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
 * enable and trim pins at vddl levels through 10 kohm
-* en falls at 0.6 ms with a 100 ns edge.
-* The run starts enabled with the latch and both capacitors at 0 V, as osc does.
-ven en_src 0 pwl(0 {vddl} 600u {vddl} 600.1u 0)
+* en rises at 20 us and falls at 0.6 ms, each with a 100 ns edge. The run
+* starts disabled, with the run latch and q at 0 by .ic as in the settle
+* bench, because the enabled operating point failed at ss and ss_bcs.
+ven en_src 0 pwl(0 0 20u 0 20.1u {vddl} 600u {vddl} 600.1u 0)
 ren en_src en 10k
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master1)=0 v(xosc.xgate.master2)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.run)=0 v(xosc.q)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
