@@ -11,13 +11,12 @@ rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
 * enable and trim pins at vddl levels through 10 kohm
-* The run starts disabled, with the run latch and q at 0 by .ic, since the
-* operating point of the enabled oscillator failed at ss. en is high from 10 to
-* 50 us (1 us falling edge), and the current is averaged once the bias lines
-* have discharged.
-ven en_src 0 pwl(0 0 10u 0 10.1u {vddl} 50u {vddl} 51u 0)
+* The run starts with the oscillator on, as osc does, because the operating point of the
+* disabled state often failed to converge. en then falls at 50 us with a 1 us
+* edge, and the current is averaged once the bias lines have discharged.
+ven en_src 0 pwl(0 {vddl} 50u {vddl} 51u 0)
 ren en_src en 10k
-.ic v(xosc.run)=0 v(xosc.q)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master1)=0 v(xosc.xgate.master2)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
