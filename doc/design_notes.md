@@ -60,7 +60,7 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Operating point of the disabled oscillator, again.** With the gate in, the settle and clean_clock benches failed their operating point at tt in every stepping method, with a singular matrix at a resistor of the core. With the gate replaced by wires the same deck converged. The loop from run through the core and the latch back to run offers the solver a second state (run and q high) that only the timeout rules out at DC. Decks that start disabled now set run and q to 0 by .ic, and then converge.
 
-**Enabled operating point at -20 C.** The vref_loss bench first started enabled, as the standby bench does, and its operating point failed at ss and ss_bcs in every stepping method. The standby deck at ss fails the same way, and so does that deck with the clock gate replaced by wires, so the gate is not the cause. vref_loss and standby now start disabled with run and q at 0 by .ic and raise en at 20 and 10 us, and they converge at both corners (standby at ss: 0.026 nA, from its deck run by hand).
+**Enabled operating point at -20 C.** The vref_loss bench first started enabled, as the standby bench does, and its operating point failed at ss and ss_bcs in every stepping method. The standby deck at ss fails the same way, and so does that deck with the clock gate replaced by wires, so the gate is not the cause. vref_loss now starts disabled with run and q at 0 by .ic and raises en at 20 us, and it converges at both corners. The same start in the standby bench (en high from 10 to 50 us) ran at ss, ff and both crossings (0.026 nA at ss) but stopped at tt with 'timestep too small' at the pnpMPA of the reference 0.38 us after en began to fall, and again with en falling at 60 us, so the standby bench keeps its enabled start and its failure at ss is still open.
 
 **A parameter in .ic.** `.ic v(node)={vdd}` was expanded into a number padded with spaces, and ngspice stopped with a syntax error. The decks that start enabled set low nodes of the count to 0 instead (slave3, and the master of each stage), which opens the gate at the operating point, so their measurement windows still start at 0.05 ms. Once open is high the count's clock stays high, and the masters hold whatever state the operating point gives them, so they are set as well, as the flip-flops of the clk load are.
 
