@@ -16,7 +16,7 @@ cvddl vddl 0 100p
 * leakage defines, and its operating point often failed to converge.
 ven en_src 0 {vddl}
 ren en_src en 10k
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master1)=0 v(xosc.xgate.master2)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}

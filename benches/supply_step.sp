@@ -19,7 +19,7 @@ vref vref_src 0 0.6
 rref vref_src vref 100k
 
 xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk ready shuteye_osc
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master1)=0 v(xosc.xgate.master2)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=10f
 
