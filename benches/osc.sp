@@ -12,7 +12,7 @@ cvddl vddl 0 100p
 
 * enable and trim pins at vddl levels through 10 kohm
 * en is high from the start, and the operating point is solved with the latch
-* and both capacitors held at 0 V. The disabled state leaves nodes that only
+* and both capacitors held at 0 V and the clock gate's count at its end (open). The disabled state leaves nodes that only
 * leakage defines, and its operating point often failed to converge.
 ven en_src 0 {vddl}
 ren en_src en 10k
