@@ -62,7 +62,7 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Enabled operating point at -20 C.** The vref_loss bench first started enabled, as the standby bench does, and its operating point failed at ss and ss_bcs in every stepping method. The standby deck at ss fails the same way, and so does that deck with the clock gate replaced by wires, so the gate is not the cause. vref_loss now starts disabled with run and q at 0 by .ic and raises en at 20 us, and it converges at both corners. The same start in the standby bench (en high from 10 to 50 us) ran at ss, ff and both crossings (0.026 nA at ss) but stopped at tt with 'timestep too small' at the pnpMPA of the reference 0.38 us after en began to fall, and again with en falling at 60 us, so the standby bench keeps its enabled start and its failure at ss is still open.
 
-**Supply ramp with the gate in.** startup_supply_vref at tt stopped with 'timestep too small' at node vdd 22 us into the 100 us ramp, startup_supply at ss at the reference's pnpMPA 39 us in, and sequencing_up at ss (nominal sample) at the pnpMPA 35 us into its vdd ramp, while startup, startup_supply at tt and startup_supply_vref at ss ran (27.44 to 32.54 kHz). The tt deck with the gate replaced by wires had not stopped when it was ended after 60 minutes of run time, so the gate is the likely trigger. We suspect the run latch and the six latches of the count, which are not cleared while en is held high through the ramp and so switch while vdd is a few hundred mV, as the clk load's flip-flops did when they stopped the same decks at ss. Their rows are in signoff/pending, and the cause is open. The same lack of a clear means that a part powered up with en already high may open clk before the third edge.
+**Supply ramp with the gate in.** startup_supply_vref at tt stopped with 'timestep too small' at node vdd 22 us into the 100 us ramp, startup_supply at ss at the reference's pnpMPA 39 us in, and sequencing_up at ss (nominal sample) at the pnpMPA 35 us into its vdd ramp, while startup, startup_supply at tt and startup_supply_vref at ss ran (27.44 to 32.54 kHz). The tt deck with the gate replaced by wires had not stopped when a 20-minute time limit ended it, so the gate is the likely trigger. We suspect the run latch and the six latches of the count, which are not cleared while en is held high through the ramp and so switch while vdd is a few hundred mV, as the clk load's flip-flops did when they stopped the same decks at ss. Their rows are in signoff/pending, and the cause is open. The same lack of a clear means that a part powered up with en already high may open clk before the third edge.
 
 **A parameter in .ic.** `.ic v(node)={vdd}` was expanded into a number padded with spaces, and ngspice stopped with a syntax error. The decks that start enabled set the two low nodes of the last count stage (master3 and slave3) to 0 instead, which opens the gate at the operating point, so their measurement windows still start at 0.05 ms. Setting the masters of the first two stages as well made the standby bench's operating point fail at ss_bcs, so they are left free.
 
