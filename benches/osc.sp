@@ -12,11 +12,11 @@ cvddl vddl 0 100p
 
 * enable and trim pins at vddl levels through 10 kohm
 * en is high from the start, and the operating point is solved with the latch
-* and both capacitors held at 0 V. The disabled state leaves nodes that only
+* and both capacitors held at 0 V and the clock gate's count at its end (open). The disabled state leaves nodes that only
 * leakage defines, and its operating point often failed to converge.
 ven en_src 0 {vddl}
 ren en_src en 10k
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 * Each up-shifter's latch starts in the state of its pin. Left free while
 * the rest of the loop is held, the en shifter's latch made the operating
 * point at ff fail every stepping method.
@@ -41,7 +41,7 @@ rt4 t4_src trim4 10k
 vref vref_src 0 0.6
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
+xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
 * clk load: four flip-flop clock pins and a wire
 * Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
@@ -53,6 +53,10 @@ xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
 xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
+
+* ready load, one inverter input and a wire
+xready_load ready_n ready vddl 0 sg13g2_inv_1
+xwready ready 0 cparasitic c=10f
 
 .save v(clk) v(vddl) v(vref) i(vdd) i(vddl)
 

@@ -24,7 +24,7 @@ rt4 t4_src trim4 10k
 vref vref_src 0 0.6
 rref vref_src vref 100k
 
-xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
+xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
 * Each up-shifter's latch starts in the state of its pin. Left free, the en
 * shifter's latch could settle disabled while the rest of the loop is held,
@@ -37,12 +37,16 @@ xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk shuteye_osc
 .ic v(xosc.xup_trim4.x)={vdd} v(xosc.xup_trim4.xb)=0
 
 * clk load as in the osc bench, each slave latch started at 0
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
 xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
 xwclk clk 0 cparasitic c=20f
+
+* ready load, one inverter input and a wire
+xready_load ready_n ready vddl 0 sg13g2_inv_1
+xwready ready 0 cparasitic c=10f
 
 .save v(clk) v(vddl)
 

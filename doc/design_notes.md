@@ -64,6 +64,20 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Supply step.** A 0.3 V step on vdd in 1 us shortened the period in which it landed by 3.7%, and a 2.2 to 3.6 V step by 11.6% (extracted core, tt, code 16, probe decks not kept). Ideal decoupling at the pins did not change it, so the path was inside the core. In the drawing, vdd tracks ran beside the bias lines, the ramps and the stack nodes, and the bias-line MIMs had vbp and vbc on their lower plate, whose parasitic to the substrate holds a PMOS gate back while its source steps with vdd. An empty routing line on each side of those nets and vdd on the lower plate of the MIMs brought the 0.3 V step to 2.4%. What was left is the charge that a vdd step pushes into vbp, the reference's bias and stack2, which reaches iref and is copied into the ramps. A 0.26 pF MIM from vdd to the cascode's source takes the same charge out of the cascode's current in the same step. The supply_step bench gives 0.34% for the 0.3 V step and 0.53% for 2.2 to 3.6 V at tt (extracted core).
 
+## Clock gate
+
+**Runt at stop and short periods at start.** With en driving the latch, en falling 20 ns after a rising clk edge pulled q low at once and left a 20 ns high phase, and the first periods after en were 27 to 44% short while the bias lines settled. A run latch now enables the core and the latch in place of en. It holds on after en falls until q falls, so the last high phase is whole, and a count of three rising edges of q keeps clk low until the period is final. In the clean_clock bench at tt (core extracted, other blocks schematic) the shortest clk phase is 49.99% of the period, en falling at 1, 50 and 99% of the first clean high phase stops clk 15.2, 7.7 and 0.15 us later at the end of that phase, and no edge follows.
+
+**High phase that never ends.** With vref lost both comparator outputs fall, the latch sits at q = qb = 1, and a run latch that waits for q to fall never lets go, so the oscillator would stay on. Two stacked NMOS on each ramp pull det low once a ramp is well past any normal peak, which ends the wait. In the vref_loss bench (core extracted, other blocks schematic) ramp B had long passed that level when en fell at 0.6 ms, so clk fell 0.7 to 1.8 us after en over the five corners, and the current from both supplies from 0.8 ms was 0.19 nA at tt and at most 1.68 nA (ff_wcs).
+
+**Operating point of the disabled oscillator, again.** With the gate in, the settle and clean_clock benches failed their operating point at tt in every stepping method, with a singular matrix at a resistor of the core. With the gate replaced by wires the same deck converged. The loop from run through the core and the latch back to run offers the solver a second state (run and q high) that only the timeout rules out at DC. Decks that start disabled now set run and q to 0 by .ic, and then converge.
+
+**Enabled operating point at -20 C.** The vref_loss bench first started enabled, as the standby bench does, and its operating point failed at ss and ss_bcs in every stepping method. The standby deck at ss fails the same way, and so does that deck with the clock gate replaced by wires, so the gate is not the cause. vref_loss now starts disabled with run and q at 0 by .ic and raises en at 20 us, and it converges at both corners. The same start in the standby bench (en high from 10 to 50 us) ran at ss, ff and both crossings (0.026 nA at ss) but stopped at tt with 'timestep too small' at the pnpMPA of the reference 0.38 us after en began to fall, and again with en falling at 60 us, so the standby bench keeps its enabled start and its failure at ss is still open.
+
+**Supply ramp with the gate in.** startup_supply_vref at tt stopped with 'timestep too small' at node vdd 22 us into the 100 us ramp, startup_supply at ss at the reference's pnpMPA 39 us in, and sequencing_up at ss (nominal sample) at the pnpMPA 35 us into its vdd ramp, while startup, startup_supply at tt and startup_supply_vref at ss ran (27.44 to 32.54 kHz). The tt deck with the gate replaced by wires had not stopped when a 20-minute time limit ended it, so the gate is the likely trigger. We suspect the run latch and the six latches of the count, which are not cleared while en is held high through the ramp and so switch while vdd is a few hundred mV, as the clk load's flip-flops did when they stopped the same decks at ss. Their rows are in signoff/pending, and the cause is open. The same lack of a clear means that a part powered up with en already high may open clk before the third edge.
+
+**A parameter in .ic.** `.ic v(node)={vdd}` was expanded into a number padded with spaces, and ngspice stopped with a syntax error. The decks that start enabled set the two low nodes of the last count stage (master3 and slave3) to 0 instead, which opens the gate at the operating point, so their measurement windows still start at 0.05 ms. Setting the masters of the first two stages as well made the standby bench's operating point fail at ss_bcs, so they are left free.
+
 ## Testbenches and ngspice
 
 **Timestep too small at latch edges.** The whole oscillator with four sg13g2_dfrbp_1 clock pins on clk stopped with 'timestep too small' at a random latch edge, naming a quiet node (en, trim0 or vdd). Without the flip-flops, or with other loads, it ran. Smaller gmin and abstol alone did not help. With trtol=1 it runs at every corner, at about twice the run time, and the benches feed both supplies through 10 ohm with 100 pF on chip.
