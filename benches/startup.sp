@@ -3,8 +3,8 @@ shuteye-clock start-up with vref arriving 100 us after en
 .include benches/startup_rig.spice
 
 * supply up from the start, en at 10 us while vref is 0 V, vref 100 us later
-vsupply_level supply_level 0 1
-ven en_level 0 pwl(0 0 10u 0 11u 1)
+vsupply vdd_drive 0 {vdd}
+ven en_drive 0 pwl(0 0 10u 0 11u {vddl})
 vref vref_src 0 pwl(0 0 110u 0 111u 0.6)
 
 * clk load, four flip-flop clock pins

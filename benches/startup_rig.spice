@@ -1,17 +1,16 @@
 * startup_rig: supplies and pins around the oscillator for the start-up decks
-* Each deck defines supply_level, en_level and vref_src, and loads clk.
+* Each deck defines the sources vdd_drive, en_drive and vref_src, and loads clk.
 
 * supplies through 10 ohm, decoupled on chip
-* vdd follows supply_level (0 to 1), and vddl is up from the start.
-bvdd vdd_drive 0 v = {vdd} * v(supply_level)
+* vddl is up from the start. The drives are plain PWL sources: with KLU,
+* B sources that read a node made the runs stop with 'timestep too small'.
 rvdd vdd_drive vdd 10
 cvdd vdd 0 100p
 vddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 
-* en through 10 kohm, a fraction of the vddl supply node
-ben en_drive 0 v = v(en_level) * v(vddl)
+* en through 10 kohm
 ren en_drive en 10k
 
 * code 16, reference through 100 kohm

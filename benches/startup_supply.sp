@@ -3,8 +3,8 @@ shuteye-clock start-up from a supply ramp with vref present
 .include benches/startup_rig.spice
 
 * vref first, then vdd ramps from 0 V over 100 us with en held high at vddl
-vsupply_level supply_level 0 pwl(0 0 100u 1)
-ven en_level 0 1
+vsupply vdd_drive 0 pwl(0 0 100u {vdd})
+ven en_drive 0 {vddl}
 vref vref_src 0 0.6
 
 * clk load, the four clock pins as their capacitance

@@ -3,8 +3,8 @@ shuteye-clock start-up from a supply ramp with vref arriving 100 us later
 .include benches/startup_rig.spice
 
 * vdd ramps from 0 V over 100 us with en held high at vddl, vref 100 us after
-vsupply_level supply_level 0 pwl(0 0 100u 1)
-ven en_level 0 1
+vsupply vdd_drive 0 pwl(0 0 100u {vdd})
+ven en_drive 0 {vddl}
 vref vref_src 0 pwl(0 0 200u 0 201u 0.6)
 
 * clk load, the four clock pins as their capacitance

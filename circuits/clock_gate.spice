@@ -35,6 +35,21 @@ xdet_casc det vbc det_casc vdd sg13_hv_pmos w=1u l=2u
 * The bias is off while run is low, so det is then held high here.
 xdet_off det run vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 
+* count clear
+* The count is cleared while run is low, and also until one bias unit has
+* charged bias_up. A part powered up with en already high then starts its
+* count from zero once the bias is up, not in whatever state the supply ramp
+* left it, and the count's latches do not switch at a few hundred mV of vdd.
+xup_main up_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xup_casc bias_up vbc up_mid vdd sg13_hv_pmos w=1u l=2u
+xup_off bias_up runb vss vss sg13_hv_nmos w=0.5u l=0.6u
+
+* clear = not (run and bias_up)
+xclr_pr clear run vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xclr_pb clear bias_up vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xclr_nr clear run clr_mid vss sg13_hv_nmos w=0.5u l=0.6u
+xclr_nb clr_mid bias_up vss vss sg13_hv_nmos w=0.5u l=0.6u
+
 * count clock, stopped once open
 * ckb falls before ck rises, and rises before ck falls, so data that moves
 * only from 0 to 1 cannot race through two stages on one edge.
@@ -48,7 +63,7 @@ xck_n ck ckb vss vss sg13_hv_nmos w=0.5u l=0.6u
 * three rising edges of q from run to open
 * The first period after en is 27 to 44% short and the second within 0.6%,
 * while the bias lines settle, so clk opens at the third rising edge.
-* Each stage is a master-slave flip-flop with its clear on runb.
+* Each stage is a master-slave flip-flop with its clear on clear.
 
 * stage 1, D = run
 xm1_tp m1_tp run vdd vdd sg13_hv_pmos w=0.5u l=0.5u
@@ -56,9 +71,9 @@ xm1_tpc master1 ck m1_tp vdd sg13_hv_pmos w=0.5u l=0.5u
 xm1_tnc master1 ckb m1_tn vss sg13_hv_nmos w=0.5u l=0.6u
 xm1_tn m1_tn run vss vss sg13_hv_nmos w=0.5u l=0.6u
 xm1_np m1_np master1 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xm1_npc latched1 runb m1_np vdd sg13_hv_pmos w=0.5u l=0.5u
+xm1_npc latched1 clear m1_np vdd sg13_hv_pmos w=0.5u l=0.5u
 xm1_nn latched1 master1 vss vss sg13_hv_nmos w=0.5u l=0.6u
-xm1_nnc latched1 runb vss vss sg13_hv_nmos w=0.5u l=0.6u
+xm1_nnc latched1 clear vss vss sg13_hv_nmos w=0.5u l=0.6u
 xm1_fp m1_fp latched1 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xm1_fpc master1 ckb m1_fp vdd sg13_hv_pmos w=0.5u l=0.5u
 xm1_fnc master1 ck m1_fn vss sg13_hv_nmos w=0.5u l=0.6u
@@ -68,9 +83,9 @@ xs1_tpc slave1 ckb s1_tp vdd sg13_hv_pmos w=0.5u l=0.5u
 xs1_tnc slave1 ck s1_tn vss sg13_hv_nmos w=0.5u l=0.6u
 xs1_tn s1_tn latched1 vss vss sg13_hv_nmos w=0.5u l=0.6u
 xs1_np s1_np slave1 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xs1_npc stage1 runb s1_np vdd sg13_hv_pmos w=0.5u l=0.5u
+xs1_npc stage1 clear s1_np vdd sg13_hv_pmos w=0.5u l=0.5u
 xs1_nn stage1 slave1 vss vss sg13_hv_nmos w=0.5u l=0.6u
-xs1_nnc stage1 runb vss vss sg13_hv_nmos w=0.5u l=0.6u
+xs1_nnc stage1 clear vss vss sg13_hv_nmos w=0.5u l=0.6u
 xs1_fp s1_fp stage1 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xs1_fpc slave1 ck s1_fp vdd sg13_hv_pmos w=0.5u l=0.5u
 xs1_fnc slave1 ckb s1_fn vss sg13_hv_nmos w=0.5u l=0.6u
@@ -82,9 +97,9 @@ xm2_tpc master2 ck m2_tp vdd sg13_hv_pmos w=0.5u l=0.5u
 xm2_tnc master2 ckb m2_tn vss sg13_hv_nmos w=0.5u l=0.6u
 xm2_tn m2_tn stage1 vss vss sg13_hv_nmos w=0.5u l=0.6u
 xm2_np m2_np master2 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xm2_npc latched2 runb m2_np vdd sg13_hv_pmos w=0.5u l=0.5u
+xm2_npc latched2 clear m2_np vdd sg13_hv_pmos w=0.5u l=0.5u
 xm2_nn latched2 master2 vss vss sg13_hv_nmos w=0.5u l=0.6u
-xm2_nnc latched2 runb vss vss sg13_hv_nmos w=0.5u l=0.6u
+xm2_nnc latched2 clear vss vss sg13_hv_nmos w=0.5u l=0.6u
 xm2_fp m2_fp latched2 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xm2_fpc master2 ckb m2_fp vdd sg13_hv_pmos w=0.5u l=0.5u
 xm2_fnc master2 ck m2_fn vss sg13_hv_nmos w=0.5u l=0.6u
@@ -94,9 +109,9 @@ xs2_tpc slave2 ckb s2_tp vdd sg13_hv_pmos w=0.5u l=0.5u
 xs2_tnc slave2 ck s2_tn vss sg13_hv_nmos w=0.5u l=0.6u
 xs2_tn s2_tn latched2 vss vss sg13_hv_nmos w=0.5u l=0.6u
 xs2_np s2_np slave2 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xs2_npc stage2 runb s2_np vdd sg13_hv_pmos w=0.5u l=0.5u
+xs2_npc stage2 clear s2_np vdd sg13_hv_pmos w=0.5u l=0.5u
 xs2_nn stage2 slave2 vss vss sg13_hv_nmos w=0.5u l=0.6u
-xs2_nnc stage2 runb vss vss sg13_hv_nmos w=0.5u l=0.6u
+xs2_nnc stage2 clear vss vss sg13_hv_nmos w=0.5u l=0.6u
 xs2_fp s2_fp stage2 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xs2_fpc slave2 ck s2_fp vdd sg13_hv_pmos w=0.5u l=0.5u
 xs2_fnc slave2 ckb s2_fn vss sg13_hv_nmos w=0.5u l=0.6u
@@ -108,9 +123,9 @@ xm3_tpc master3 ck m3_tp vdd sg13_hv_pmos w=0.5u l=0.5u
 xm3_tnc master3 ckb m3_tn vss sg13_hv_nmos w=0.5u l=0.6u
 xm3_tn m3_tn stage2 vss vss sg13_hv_nmos w=0.5u l=0.6u
 xm3_np m3_np master3 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xm3_npc latched3 runb m3_np vdd sg13_hv_pmos w=0.5u l=0.5u
+xm3_npc latched3 clear m3_np vdd sg13_hv_pmos w=0.5u l=0.5u
 xm3_nn latched3 master3 vss vss sg13_hv_nmos w=0.5u l=0.6u
-xm3_nnc latched3 runb vss vss sg13_hv_nmos w=0.5u l=0.6u
+xm3_nnc latched3 clear vss vss sg13_hv_nmos w=0.5u l=0.6u
 xm3_fp m3_fp latched3 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xm3_fpc master3 ckb m3_fp vdd sg13_hv_pmos w=0.5u l=0.5u
 xm3_fnc master3 ck m3_fn vss sg13_hv_nmos w=0.5u l=0.6u
@@ -120,9 +135,9 @@ xs3_tpc slave3 ckb s3_tp vdd sg13_hv_pmos w=0.5u l=0.5u
 xs3_tnc slave3 ck s3_tn vss sg13_hv_nmos w=0.5u l=0.6u
 xs3_tn s3_tn latched3 vss vss sg13_hv_nmos w=0.5u l=0.6u
 xs3_np s3_np slave3 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xs3_npc open runb s3_np vdd sg13_hv_pmos w=0.5u l=0.5u
+xs3_npc open clear s3_np vdd sg13_hv_pmos w=0.5u l=0.5u
 xs3_nn open slave3 vss vss sg13_hv_nmos w=0.5u l=0.6u
-xs3_nnc open runb vss vss sg13_hv_nmos w=0.5u l=0.6u
+xs3_nnc open clear vss vss sg13_hv_nmos w=0.5u l=0.6u
 xs3_fp s3_fp open vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xs3_fpc slave3 ck s3_fp vdd sg13_hv_pmos w=0.5u l=0.5u
 xs3_fnc slave3 ckb s3_fn vss sg13_hv_nmos w=0.5u l=0.6u
@@ -147,4 +162,6 @@ xw7 stage2 vss cparasitic c=2f
 xw8 open vss cparasitic c=5f
 xw9 gated_n vss cparasitic c=2f
 xw10 gated vss cparasitic c=3f
+xw11 bias_up vss cparasitic c=5f
+xw12 clear vss cparasitic c=3f
 .ends clock_gate
