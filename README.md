@@ -3,8 +3,11 @@
 shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws well under 1.5 uA. Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, filtered inside the IP, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
 
 ```
- vdd 2.2..3.6 V     en, trim[4:0]
+ vdd 2.2..3.6 V     en, trim[4:0] (vddl levels)
    |                    |
+   |              up_shifter x6 <-- vddl_sense (clears them while vddl is absent)
+   |                    | en_vdd, trim_vdd
+   |              clock_gate --> run
  +-v--------------------v-------------------+
  | shuteye_core                             |
  |  nagata_ref --> trim_mirror              |--vbp, vbc, vbcm--> comparators
@@ -17,8 +20,10 @@ shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of 
                         | set_n    | reset_n
                         +-> sr_latch <-+--> rsta, rstb
                                | q
-                        level_shifter (vddl 1.2 V)
-                               | clk
+                          clock_gate (start count, end of high phase)
+                               | gated, open
+                        level_shifter x2 (vddl 1.2 V)
+                               | clk, ready
 ```
 
 The datasheet for a designer who integrates the IP is doc/datasheet.md.

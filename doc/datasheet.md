@@ -3,8 +3,11 @@
 shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from a 2.2 to 3.6 V supply over -20 to 70 C, draws about 0.41 uA from both supplies at 3.0 V and 27 C (0.45 uA with the idle test-mode logic), and is trimmed in one tester insertion through a count-based test mode. The charging current comes from a summed Nagata peaking reference with a VEB branch, which holds it flat over supply and temperature, so a part trimmed once at 3.0 V and 27 C stays within 1.5% over the whole range.
 
 ```
- vdd 2.2..3.6 V     en, trim[4:0]
+ vdd 2.2..3.6 V     en, trim[4:0] (vddl levels)
    |                    |
+   |              up_shifter x6 <-- vddl_sense (clears them while vddl is absent)
+   |                    | en_vdd, trim_vdd
+   |              clock_gate --> run
  +-v--------------------v-------------------+
  | shuteye_core (drawn)                     |
  |  nagata_ref --> trim_mirror              |--vbp, vbc, vbcm--> comparators
@@ -17,8 +20,10 @@ shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of 
                         | set_n    | reset_n
                         +-> sr_latch <-+--> rsta, rstb
                                | q
-                        level_shifter (vddl 1.2 V)
-                               | clk
+                          clock_gate (start count, end of high phase)
+                               | gated, open
+                        level_shifter x2 (vddl 1.2 V)
+                               | clk, ready
                  shuteye_testmode <-- tck, test_en, rst_n
                                | sdo, sdo_valid
 ```
@@ -32,13 +37,14 @@ Two 1 pF MIM capacitors are charged in turn. When a ramp passes vref, its compar
 | vdd, vss | supply | 2.2 to 3.6 V | analog supply and ground |
 | vddl | supply | 1.08 to 1.32 V | clock output and test-mode logic |
 | vref | input | 0.6 V, source impedance up to 100 kohm | threshold, from the always-on reference. It is filtered inside the IP (100 kohm, 5 pF). |
-| en | input | vdd levels, rail to rail | high runs the oscillator, low stops it and clk is low |
-| trim0..trim4 | input | vdd levels, static | trim code, 16 at mid. Change only while test_en is low. |
-| clk | output | vddl levels | the clock |
+| en | input | vddl levels | high runs the oscillator. Low stops it at the end of the current high phase of clk, and clk is then low. |
+| trim0..trim4 | input | vddl levels, static | trim code, 16 at mid. Change only while test_en is low. |
+| clk | output | vddl levels | the clock, low from en until the period is final |
+| ready | output | vddl levels | rises with the first clean rising edge of clk after en, falls when en low has taken effect |
 | rst_n, test_en, tck | input | vddl levels | logic reset (active low), test mode, tester clock (1 MHz) |
 | sdo, sdo_valid | output | vddl levels | count, MSB first, and its strobe |
 
-The en and trim pins drive inverters of the kit's 3.3 V devices, and the testbenches drive them through 10 kohm with full-swing levels. No input threshold has been characterised, so drive them rail to rail. The testbenches load clk with four sg13g2_dfrbp_1 clock pins and 20 fF of wire.
+Each of en and trim0 to trim4 enters through an up-shifter of its own (sg13_hv devices on vdd, an input inverter on vddl and a latch with no static current). The testbenches drive them from vddl-level sources through 10 kohm. While vddl is absent, or falls while the oscillator runs, every shifter is cleared, so en reads low, the oscillator stops and clk and ready are pulled low. The testbenches load clk with four sg13g2_dfrbp_1 clock pins and 20 fF of wire, and ready with one sg13g2_inv_1 input and 10 fF.
 
 ## Operating conditions
 
@@ -130,24 +136,33 @@ The drawn core, 310 x 290 um (`make layout-plot`, from the drawing that the CI r
 
 ## Stability and start-up
 
-No block is a feedback amplifier. The comparators run open loop, the latch is a bistable, and the mirror and the reference have no loop with gain, so no stability margin applies. The reference is fed from the supply through its rhigh resistor, so it has a single operating point and needs no start-up circuit. Start-up is shown by four benches, each at tt, ss, ff, ss_bcs and ff_wcs, with the core extracted:
+No block is a feedback amplifier. The comparators run open loop, the latch is a bistable, and the mirror and the reference have no loop with gain, so no stability margin applies. The reference is fed from the supply through its rhigh resistor, so it has a single operating point and needs no start-up circuit. Start-up is shown by these benches, each at tt, ss, ff, ss_bcs and ff_wcs, with the core extracted:
 
 | Bench | Sequence | Shows |
 |---|---|---|
-| settle | en rises at 20 us with vdd and vref present | first clk edge, and the period 1 ms after en within 2% of its final value |
+| settle | en rises at 20 us with vdd and vref present | first clk edge within 1 ms, and the period 1 ms after en within 2% of its final value |
 | startup | en rises while vref is 0 V, vref arrives 100 us later | clk runs at 16.4 to 65.5 kHz late in the run |
-| startup_supply | vdd ramps from 0 V in 100 us with en tied to it, vref present | the same, and the first clk edge from the start of the ramp |
-| startup_supply_vref | vdd ramps with en tied to it, vref arrives 100 us later | the same |
+| startup_supply | vdd ramps from 0 V in 100 us with en held high, vref present | the same, and the first clk edge from the start of the ramp |
+| startup_supply_vref | vdd ramps with en held high, vref arrives 100 us later | the same |
+| sequencing_up | vdd ramps with vddl at 0 V, vddl arrives 300 us later | en reads low and the current stays under 10 nA while vddl is absent, then clk starts |
+| sequencing_drop | vddl falls to 0 V while the oscillator runs | en low, clk low and under 10 nA 300 us later |
 
-Every start-up row held at all five corners in the same run: clk ran at 26.59 to 39.87 kHz late in each start-up run, the untrimmed frequency of the corner within 0.01 kHz, and the period 1 ms after en was within 0.002% of its final value against the 2% that the specification asks. The first clk edge comes 112 to 230 us after en, most of it the reference and its bias lines charging at nA levels. The first periods after en are short: the first one by 27 to 44% across the corners.
+The clock gate holds clk low from en until the third rising edge of the latch, when the period is final, and ready rises with that edge. Its count is cleared while the oscillator is off and until the comparators' bias is up, so a part powered up with en already high counts from zero as well. The first clk period after en is within 0.012% of the final one at every corner, against 27 to 44% short before the gate (settle, signoff sim on the extracted core). The first clean edge comes 137 to 250 us after en, most of it the reference and its bias lines charging at nA levels.
+
+## Disable timing
+
+en low takes effect at the end of the current high phase of clk, so the last high phase is whole, and clk and ready are low from then on. The wait is at most one half period (about 15 us at 32.768 kHz) and 18.4 us at the slowest corner (clean_clock, en falling 1% into a high phase). If vref is lost first, both comparators stay low and the latch never ends its high phase. The gate then ends it once a ramp has charged well past any normal peak, which depends on the charging current and not on vref. With vref stepped to 0 V at 0.5 ms and en low at 0.6 ms, clk falls within 2 us of en and the current is 0.13 to 1.7 nA by 0.8 ms (vref_loss, every corner).
+
+| Case | Shortest clk phase | clk edges after en low has taken effect |
+|---|---|---|
+| en falling at 1%, 50% and 99% of a high phase, and en rising | 49.99% of the period at every corner | none |
 
 ## Limitations
 
 - The supply reaches 3.6 V, while the kit rates the gates of its 3.3 V devices at 3.3 V (for full-swing gates, at lengths of at least 0.6 um for NMOS and 0.5 um for PMOS). Every device whose gate swings the full supply is drawn at those lengths or longer, but the models' safe-operating-area check is off and no bench judges gate stress, so operation from 3.3 to 3.6 V stands as an open limitation.
 - The specification asks for the reference's temperature compensation to come from the output lengths of the Nagata cells. The cell study (doc/nagata_cell.md) found no output of 1 um or longer whose temperature coefficient has the other sign, and shorter outputs move with the MOS corner by up to 2.3 times. The compensation comes instead from a VEB branch beside the Nagata sum, which carries about 43% of the reference current.
 - The clock jitter is an estimate from .noise at the crossing, since ngspice has no periodic noise analysis and its devices are silent in transient. No transient noise run checks it.
-- The first clk periods after en are short, the first one by 27 to 44% across the corners (settle). Logic clocked by clk must tolerate about 1.8 times the nominal frequency for its first cycles.
-- The model has no supply or temperature dependence. Its parameters hold at the corner, supply and temperature of the block runs that made them, and it models the disabled state only as en gating the ramps and the latch.
+- The model has no supply or temperature dependence. Its parameters hold at the corner, supply and temperature of the block runs that made them, and it models the disabled state only as en gating the ramps and the latch. It has no ready pin and no clock gate: its clk runs from the first ramp after en and stops as soon as en falls.
 - The test-mode logic releases its clock domains with no reset synchroniser, so that the gate opens on the first clk edge. Only the gate register, and the lowest count bit on the tck side, can go metastable at release, and each has a whole clock period to settle. The routed logic's worst hold slack is 0.12 ns at the fast corner with the 5% derate.
-- The input thresholds of en and the trim pins are not characterised.
+- The up-shifters were simulated with their inputs at 0 V and at the corner's vddl (1.08 to 1.32 V) through 10 kohm, at every vdd from 2.2 to 3.6 V. No input threshold has been characterised, so drive en and the trim pins rail to rail in the vddl domain.
 - Every row of the specification is met at every corner in the CI run, and none stands in the pending list. The one item left there is the drawn core's size: 310 x 290 um (89,974 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The rppd branch resistor and the mirror array take most of it.
