@@ -61,7 +61,9 @@ def reference(design, scale=1.0):
     lines = []
     for line in text.splitlines():
         word = line.split()[0] if line.split() else ""
-        if re.fullmatch(r"xr[1-4]", word):
+        if word == "xrin" and "feed" in design:
+            line = f"xrin top nin vss rppd w=0.5u l={design['feed']:.4f}u"
+        elif re.fullmatch(r"xr[1-4]", word):
             k = int(word[2]) - 1
             line = f"{word} {nodes[k]} {nodes[k + 1]} vss rppd w=0.5u l={ladder[k]:.4f}u"
         elif word == "xrb1":
@@ -165,11 +167,15 @@ def bent(length, longest=103.1):
 
 def unpack(vector):
     values = np.exp(vector)
-    return {"ladder": list(values[0:4]), "outputs": list(values[4:8]), "branch": float(values[8])}
+    design = {"ladder": list(values[0:4]), "outputs": list(values[4:8]), "branch": float(values[8])}
+    if len(values) > 9:
+        design["feed"] = float(values[9])
+    return design
 
 
 def pack(design):
-    return np.log([*design["ladder"], *design["outputs"], design["branch"]])
+    feed = [design["feed"]] if "feed" in design else []
+    return np.log([*design["ladder"], *design["outputs"], design["branch"], *feed])
 
 
 def nelder_mead(function, start, step, evaluations):
@@ -218,12 +224,16 @@ def main(argv):
     parser.add_argument("--step", type=float, default=0.08, help="first simplex step, in natural log")
     parser.add_argument("--scale", type=float, default=1.0,
                         help="M1 width over 14 um; the start's outputs are scaled with it")
+    parser.add_argument("--feed", type=float,
+                        help="feed of rppd of this length in um in place of the rhigh feed, fitted with the rest")
     parser.add_argument("--check", action="store_true", help="evaluate the start only")
     args = parser.parse_args(argv)
 
     start = json.loads(args.start.read_text()) if args.start else START
     if not args.start:
         start = dict(start, outputs=[width * args.scale for width in start["outputs"]])
+    if args.feed:
+        start = dict(start, feed=args.feed)
     folder = args.folder.resolve()
     log = []
 
@@ -236,8 +246,9 @@ def main(argv):
             return math.inf
         value = cost(figures)
         log.append({"design": design, "cost": value, "figures": figures})
+        feed = f" feed {design['feed']:.0f}" if "feed" in design else ""
         print(f"{len(log):4d} cost {value:.4f} ladder {np.round(design['ladder'], 1).tolist()} "
-              f"outputs {np.round(design['outputs'], 3).tolist()} branch {design['branch']:.0f}", flush=True)
+              f"outputs {np.round(design['outputs'], 3).tolist()} branch {design['branch']:.0f}{feed}", flush=True)
         (folder / "log.json").write_text(json.dumps(log, indent=1))
         return value
 
@@ -253,6 +264,8 @@ def main(argv):
     print(f"best cost {value:.4f}: {json.dumps(design)}")
     print("ladder pieces (l, b):", [bent(length) for length in design["ladder"]])
     print("branch pieces (l, b):", [bent(design["branch"] / 2)] * 2)
+    if "feed" in design:
+        print("feed (l, b):", bent(design["feed"]))
     return 0
 
 
