@@ -28,7 +28,9 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Refit over the splits.** The four tap resistances, the four output widths and the branch length were refitted by scripts/fit_reference.py (Nelder-Mead, 120 evaluations from the sizes above) over the supply change and the temperature span at tt, at ss with wcs passives and at ff with bcs passives, each with the corner's resistors and both splits, and at both crossings. The worst change went from 1.29% to 0.52% (reference alone, schematic). The fit scaled the replicas with the outputs (0.84, 0.99 and 2.12 um), and the osc bench then found no operating point at tt, on the schematic and on the extracted core (every stepping method failed, then the transient operating point went to NaN). The replicas are back at 0.85, 1, 1.65 and 2 um, which moves the fitted figures by under 0.03%, and osc runs again (32.302 kHz at tt, extracted). Note that osc at ss found no operating point before this change as well, and neither did two points of the drift bench in any of their four attempts, with the earlier sizes as with the new ones: the first run at ff (code 16, 3.0 V, 27 C) and, at tt, code 17 at 2.2 V and 0 C. With the earlier sizes the first run at ss stopped too, where the new sizes run. Every one of these stops is at the pnpMPA, with 'timestep too small' at the initial time point, so it moves from point to point with small changes of the circuit and is not a property of the new sizes. With the core extracted (`signoff sim signoff/shuteye.toml ref_supply ref_temp --corner C --samples 8`), the change over both splits is 0.43 to 0.59% at the five corners and the temperature span at most 0.78% over every sample. Over 8 samples the supply change still reaches 1.60% (tt sample 5, code 31 at rppd/rhigh 1.31), one value of 40 above 1.5%, and 1.49% at ss and ss_bcs. The row stays in signoff/pending. The drift bench at ss keeps code 24, with 0.29% error after trim and 1.65% drift (extracted). Over mismatch at tt with seed 7, outside CI, five samples finished before the run was stopped: codes 15 to 18 were kept, the errors after trim were 0.01 to 0.92%, and the drift was 1.71 to 2.48%. Sample 6 and the nominal run stopped at the pnpMPA, as described above, and samples 7 and 8 were not run.
 
-**Mismatch against the splits.** The samples spread the supply change by up to 1% above the nominal. In the schematic run at tt (sample 7, 1.26% over the splits) we cleared the mismatch of one group at a time with mm_ok=0. Without M1's mismatch the change fell to 0.21%, without the outputs' to 0.38%, while the replicas, the stack and the follower moved it by about 0.1%. We think that M1's threshold offset moves every tap's overdrive together, and the cells near the top of the ladder are in moderate inversion, so they do not scale with the others and the shape over supply changes. A refit of the nominal sizes cannot remove that. M1 and the outputs could be widened together (three times, refitted) to sit deeper in weak inversion with a smaller offset, or the feed could be made of rppd so that the splits leave the taps alone, at about six times the feed's area and with a new temperature balance, since rhigh's falling resistance is part of it today. Neither was done yet.
+**Mismatch against the splits.** The samples spread the supply change by up to 1% above the nominal. In the schematic run at tt (sample 7, 1.26% over the splits) we cleared the mismatch of one group at a time with mm_ok=0. Without M1's mismatch the change fell to 0.21%, without the outputs' to 0.38%, while the replicas, the stack and the follower moved it by about 0.1%. We think that M1's threshold offset moves every tap's overdrive together, and the cells near the top of the ladder are in moderate inversion, so they do not scale with the others and the shape over supply changes. A refit of the nominal sizes cannot remove that. M1 and the outputs could be widened together (three times, refitted) to sit deeper in weak inversion with a smaller offset, or the feed could be made of rppd so that the splits leave the taps alone, at about six times the feed's area and with a new temperature balance, since rhigh's falling resistance is part of it today. Both were tried as studies on copies of the circuits, below, and neither was applied.
+
+**Study, feed of rppd.** With the feed in rppd like the ladder, each tap drop is set by a ratio of two rppd resistances, so the splits can no longer slide the flat part of the sum along the supply. The study replaced the 8400 um of rhigh in the feed with 55,000 um of rppd at the same width, which keeps 43.5 nA at tt and 3.0 V, and kept every other size. We expected to refit the temperature balance, but at the fit's conditions the span from -20 to 70 C over both splits was already 0.17 to 0.45% (scripts/fit_reference.py --check --feed 55000), so nothing was refitted. It was run as `signoff sim` of ref_supply with `--schematic` and 8 samples at each corner, from a copy of the configuration whose schematic paths point at the copied circuits. The nominal change over both splits is 0.36 to 0.52% at the five corners. Over the samples the worst is 1.12% at tt (sample 7), against 1.26% for today's schematic with the same seeds, and 1.01 to 1.16% at the other four corners. ref_temp_split at tt reads 0.53% at most. So the splits have left the worst case, but the mismatch of M1 against the outputs has not, and the gain at tt is 0.14 points. The extracted core misses by 0.10 points, and whether the same gain holds there can only be shown with the feed drawn. Applying it would take the feed as one bent rppd PCell of 530 legs of 103 um (about 6.5 times the area of today's 172 legs of rhigh, in a core that is already over its area target) and the xrin line of the netlist.
 
 ## Trim mirror
 
