@@ -30,6 +30,8 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Mismatch against the splits.** The samples spread the supply change by up to 1% above the nominal. In the schematic run at tt (sample 7, 1.26% over the splits) we cleared the mismatch of one group at a time with mm_ok=0. Without M1's mismatch the change fell to 0.21%, without the outputs' to 0.38%, while the replicas, the stack and the follower moved it by about 0.1%. We think that M1's threshold offset moves every tap's overdrive together, and the cells near the top of the ladder are in moderate inversion, so they do not scale with the others and the shape over supply changes. A refit of the nominal sizes cannot remove that. M1 and the outputs could be widened together (three times, refitted) to sit deeper in weak inversion with a smaller offset, or the feed could be made of rppd so that the splits leave the taps alone, at about six times the feed's area and with a new temperature balance, since rhigh's falling resistance is part of it today. Both were tried as studies on copies of the circuits, below, and neither was applied.
 
+**Study, wider input and outputs.** M1 and the five output cells were widened three times (M1 at 42/3 um), so they run at a third of today's current density, deeper in weak inversion and with about 0.58 times the offset. At today's ladder this broke the supply flatness, and the fit's cost (the worst change over the splits and corners, in %, or half the worst temperature span) rose from 0.51 to 1.93. The ladder, the output widths and the branch were then refitted with scripts/fit_reference.py --scale 3, the replicas keeping their ratio to the outputs. The fit was stopped after 47 of its 60 evaluations at a cost of 1.38, with outputs of 20.2, 21.7, 32.4 and twice 44.3 um, ladder pieces of 329, 490, 1182 and 1197 um, and a branch of 22,357 um. On the schematic, nominal, the change over both splits is 1.26 to 1.60% at the five corners, worst at rppd/rhigh 1.31, and the temperature span at the fit's conditions reaches 2.3%. Over 8 samples at tt the mismatch does add less than today. The change with the corner's own resistors is at most 0.91% against 1.08%, and the samples lie at most 0.46 points above the nominal change over the splits, against 0.74. From a nominal of 1.40% that still gives 1.86% at tt (sample 7, 5 of 8 above 1.5%). So the wider cells help against mismatch, but the fit did not find a flat shape over the splits in the evaluations it had, and these sizes are worse than today's. A longer fit from a ladder scaled for the lower current density would be the next step.
+
 **Study, feed of rppd.** With the feed in rppd like the ladder, each tap drop is set by a ratio of two rppd resistances, so the splits can no longer slide the flat part of the sum along the supply. The study replaced the 8400 um of rhigh in the feed with 55,000 um of rppd at the same width, which keeps 43.5 nA at tt and 3.0 V, and kept every other size. We expected to refit the temperature balance, but at the fit's conditions the span from -20 to 70 C over both splits was already 0.17 to 0.45% (scripts/fit_reference.py --check --feed 55000), so nothing was refitted. It was run as `signoff sim` of ref_supply with `--schematic` and 8 samples at each corner, from a copy of the configuration whose schematic paths point at the copied circuits. The nominal change over both splits is 0.36 to 0.52% at the five corners. Over the samples the worst is 1.12% at tt (sample 7), against 1.26% for today's schematic with the same seeds, and 1.01 to 1.16% at the other four corners. ref_temp_split at tt reads 0.53% at most. So the splits have left the worst case, but the mismatch of M1 against the outputs has not, and the gain at tt is 0.14 points. The extracted core misses by 0.10 points, and whether the same gain holds there can only be shown with the feed drawn. Applying it would take the feed as one bent rppd PCell of 530 legs of 103 um (about 6.5 times the area of today's 172 legs of rhigh, in a core that is already over its area target) and the xrin line of the netlist.
 
 ## Trim mirror
