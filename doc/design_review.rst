@@ -203,18 +203,18 @@ With every row of the specification met on the extracted core, the landed design
    * - 19
      - en falling 20 ns after a rising clk edge left a 20 ns high phase, and the first periods after en were 27 to 44% short.
      - Runt clock into the always-on logic
-     - clock_gate (sg13_hv, on vdd ahead of the level shifter) holds clk low until the third rising edge of the latch, and ready rises with the first clean edge. A falling en is held off until the high phase ends.
+     - clock_gate (sg13_hv, on vdd ahead of the level shifter) holds clk low until the third rising edge of the latch, and ready rises with the first clean edge. A falling en is held off until the high phase ends. The count is cleared while the oscillator is off and until the bias is up, so a supply ramp with en high starts it from zero too.
      - clean_clock at every corner (en falling at 1%, 50% and 99% of a high phase and en rising), with rows on the shortest phase and on edges after en low has taken effect.
    * - 20
      - The kit varies rhigh and rppd independently, and at the 3-sigma ratios (rhigh 1700 with rppd 248, rhigh 1078 with rppd 270) ref_supply read up to 1.06% at ff and 1.97% in the worst of 8 samples.
      - Margin on ref_supply gone at 3 sigma of the ratio
-     - The ladder taps, output widths and branch were fitted again over both splits, supply, temperature and the corners.
-     - ref_supply and ref_temp run both splits themselves by alterparam on the extracted core, at every corner over 8 samples (rows ref_supply_split and ref_temp_split).
+     - The ladder taps, output widths and branch were fitted again over both splits, supply, temperature and the corners, which brought the nominal change over the splits to 0.43 to 0.59% (extracted core). Over 8 samples one value of 40 still reads 1.60% at tt against 1.5%, from mismatch of M1 against the output cells. Two further attempts were studied on the schematic (wider input and outputs, and a feed of rppd), and the row stands in signoff/pending with all three (design notes, Mismatch against the splits).
+     - ref_supply and ref_temp run both splits themselves by alterparam on the extracted core, at every corner over 8 samples (rows ref_supply_split, pending, and ref_temp_split).
    * - 21
      - Drift was signed off on nominal parts only, while mismatch of M1 against the output cells moves the temperature balance part by part.
      - Risk to drift on silicon
-     - The drift bench was run over 8 mismatch samples at tt with a seed other than CI's, and the worst sample stands in the datasheet.
-     - That run, outside CI.
+     - The drift bench was run over mismatch at tt with a seed other than CI's, and the worst finished sample stands in the datasheet. The nominal run and three samples finished (drift 1.89 to 2.48%), and the run was stopped for time before the other five.
+     - That run, outside CI (design notes, Refit over the splits).
    * - 22
      - The up-shifter's hardest case is ss, -20 C, vdd 3.6 V against vddl 1.08 V, with 0.38 V of overdrive on the input pair against 2.9 V on the latch PMOS.
      - Breaks function at a supply combination
