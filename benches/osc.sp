@@ -17,6 +17,9 @@ cvddl vddl 0 100p
 ven en_src 0 {vddl}
 ren en_src en 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+* The clock gate's run latch and bias_up start high. Left free, they made
+* the drift bench's operating point fail at tt, -20 C.
+.ic v(xosc.run)={vdd} v(xosc.xgate.bias_up)={vdd}
 * Each up-shifter's latch starts in the state of its pin. Left free while
 * the rest of the loop is held, the en shifter's latch made the operating
 * point at ff fail every stepping method.

@@ -25,6 +25,9 @@ rt3 0 trim3 10k
 vt4 t4_src 0 pwl(0 {vddl} 100u {vddl} 110u 0)
 rt4 t4_src trim4 10k
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0
+* The clock gate's run latch and bias_up start high. Left free, they made
+* the drift bench's operating point fail at tt, -20 C.
+.ic v(xosc.run)={vdd} v(xosc.xgate.bias_up)={vdd}
 * Each up-shifter's latch starts in the state of its pin. Left free, the en
 * shifter's latch could settle disabled while the rest of the loop is held,
 * and the operating point failed in every stepping method at ss and ff.

@@ -38,6 +38,9 @@ xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
 * clk load as in the osc bench, each slave latch started at 0
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+* The clock gate's run latch and bias_up start high. Left free, they made
+* the drift bench's operating point fail at tt, -20 C.
+.ic v(xosc.run)={vdd} v(xosc.xgate.bias_up)={vdd}
 xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
