@@ -89,7 +89,7 @@ The worst drift is 2.48% (sample 3).
 
 **Supply ramp with the gate in.** startup_supply_vref at tt stopped with 'timestep too small' at node vdd 22 us into the 100 us ramp, startup_supply at ss at the reference's pnpMPA 39 us in, and sequencing_up at ss (nominal sample) at the pnpMPA 35 us into its vdd ramp, while startup, startup_supply at tt and startup_supply_vref at ss ran (27.44 to 32.54 kHz). The tt deck with the gate replaced by wires had not stopped when a 20-minute time limit ended it, so the gate is the likely trigger. We suspect the run latch and the six latches of the count, which are not cleared while en is held high through the ramp and so switch while vdd is a few hundred mV, as the clk load's flip-flops did when they stopped the same decks at ss. The count is now cleared until the bias is up (next note).
 
-**Count cleared until the bias is up.** The count was cleared only while run was low, so with en held high through a supply ramp it woke in any state and could open clk before the third edge, and its latches switched while vdd was a few hundred mV. startup_supply then stopped with 'timestep too small' at ss, ss_bcs and ff_wcs, and startup_supply_vref at tt, ss and ss_bcs, with the startup rig's B sources as with plain PWL sources, and a 100 ns step limit still left stops at tt and ss_bcs. The count is now also cleared until one bias unit has charged a node, bias_up, which a low run discharges. That node rises a few us after the comparators' bias, long before the first rising edge of q, and it draws no current once charged. The same decks then ran at tt, ss and ss_bcs (first clean edge at 194 us at tt and 237 us at ss from the start of the ramp). The startup rig drives vdd and en from plain PWL sources too, since B sources that read a node are a known trouble with KLU (see B sources and the operating point).
+**Count cleared until the bias is up.** The count was cleared only while run was low, so with en held high through a supply ramp it woke in any state and could open clk before the third edge, and its latches switched while vdd was a few hundred mV. startup_supply then stopped with 'timestep too small' at ss, ss_bcs and ff_wcs, and startup_supply_vref at tt, ss and ss_bcs, with the startup rig's B sources as with plain PWL sources, and a 100 ns step limit still left stops at tt and ss_bcs. The count is now also cleared until one bias unit has charged a node, bias_up, which a low run discharges. That node rises a few us after the comparators' bias, long before the first rising edge of q, and it draws no current once charged. The same decks then ran at tt, ss and ss_bcs (first clean edge at 194 us at tt and 237 us at ss from the start of the ramp). The startup rig drives vdd and en from plain PWL sources too, since B sources that read a node are a known trouble with KLU (see B sources and the operating point). In the clean-clone CI run that followed, the drift bench at tt failed its operating point at code 17, 3.0 V and -20 C, with its retry as well, since bias_up and the run latch were free there while the rest of the loop is held. With both started at vdd by .ic, the same deck converged (33.456 kHz), and every bench that starts enabled now sets them.
 
 **A parameter in .ic.** `.ic v(node)={vdd}` was expanded into a number padded with spaces, and ngspice stopped with a syntax error. The decks that start enabled set the two low nodes of the last count stage (master3 and slave3) to 0 instead, which opens the gate at the operating point, so their measurement windows still start at 0.05 ms. Setting the masters of the first two stages as well made the standby bench's operating point fail at ss_bcs, so they are left free.
 
