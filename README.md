@@ -53,6 +53,8 @@ The behavioural model (model/shuteye_osc.va, compiled by OpenVAF) has the IP's p
 
 ## Results
 
+The table below is still the one of the landed design before its pins moved to the vddl domain, the clock gate went in and the reference was refitted over the resistor splits. The runs of those changes (signoff sim at each corner, core extracted) are in doc/design_notes.md, and a clean-clone CI run of them has not finished yet, so the table will be taken again from that run. Two of its rows describe behaviour that has since changed: en and the trim pins are now driven at vddl levels, and the first clk period after en is now within 0.012% of the final one instead of 27 to 44% short.
+
 The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run on a clean clone (25 minutes for the whole of CI on 8 cores), unless the Run column says otherwise. The core (nagata_ref and trim_mirror) is drawn and extracted, with its unit transistors merged, and the other blocks are schematics with estimated wire loads, in ngspice with the kit's corner models. Rows named Model come from the Verilog-A model with its parameters from that corner's block runs. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs), ff (3.6 V, 70 C, bcs), and the crossings ss_bcs (ss transistors with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs, 3.6 V, 70 C). The drift bench trims at 3.0 V and 27 C with each corner's process, then sweeps five temperatures and three supplies itself. The model bench runs at each corner's own supply and temperature, so its best code can differ from the code that the drift bench keeps.
 
 | Figure | tt | ss | ff | ss_bcs | ff_wcs | Limit | Run |

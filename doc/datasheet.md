@@ -59,7 +59,7 @@ Each of en and trim0 to trim4 enters through an up-shifter of its own (sg13_hv d
 
 ## Electrical characteristics
 
-Every figure comes from the `signoff run` of signoff/shuteye.toml in CI (the CI run on a clean clone, 25 minutes on 8 cores), with the core (nagata_ref and trim_mirror) drawn and extracted and the other blocks as schematics with estimated wire loads, in ngspice with the kit's models, unless its Source says otherwise. Typ is tt (3.0 V, 27 C). Min and Max are taken over tt, ss (2.2 V, -20 C, wcs passives), ff (3.6 V, 70 C, bcs passives), ss_bcs (ss with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs passives, 3.6 V, 70 C).
+The table is still that of the landed design before the pins moved to the vddl domain, the clock gate went in and the reference was refitted; the sections on start-up and disable timing below give the figures of those changes. Every figure in the table comes from the `signoff run` of signoff/shuteye.toml in CI (the CI run on a clean clone, 25 minutes on 8 cores), with the core (nagata_ref and trim_mirror) drawn and extracted and the other blocks as schematics with estimated wire loads, in ngspice with the kit's models, unless its Source says otherwise. Typ is tt (3.0 V, 27 C). Min and Max are taken over tt, ss (2.2 V, -20 C, wcs passives), ff (3.6 V, 70 C, bcs passives), ss_bcs (ss with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs passives, 3.6 V, 70 C).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -147,11 +147,11 @@ No block is a feedback amplifier. The comparators run open loop, the latch is a 
 | sequencing_up | vdd ramps with vddl at 0 V, vddl arrives 300 us later | en reads low and the current stays under 10 nA while vddl is absent, then clk starts |
 | sequencing_drop | vddl falls to 0 V while the oscillator runs | en low, clk low and under 10 nA 300 us later |
 
-The clock gate holds clk low from en until the third rising edge of the latch, when the period is final, and ready rises with that edge. Its count is cleared while the oscillator is off and until the comparators' bias is up, so a part powered up with en already high counts from zero as well. The first clk period after en is within 0.012% of the final one at every corner, against 27 to 44% short before the gate (settle, signoff sim on the extracted core). The first clean edge comes 137 to 250 us after en, most of it the reference and its bias lines charging at nA levels.
+The clock gate holds clk low from en until the third rising edge of the latch, when the period is final, and ready rises with that edge. Its count is cleared while the oscillator is off and until the comparators' bias is up, so a part powered up with en already high counts from zero as well. The first clk period after en is within 0.012% of the final one at every corner, against 27 to 44% short before the gate, and the first clean edge comes 137 to 250 us after en, most of it the reference and its bias lines charging at nA levels (settle, signoff sim at each corner on the extracted core, before the count's clear until the bias is up was added).
 
 ## Disable timing
 
-en low takes effect at the end of the current high phase of clk, so the last high phase is whole, and clk and ready are low from then on. The wait is at most one half period (about 15 us at 32.768 kHz) and 18.4 us at the slowest corner (clean_clock, en falling 1% into a high phase). If vref is lost first, both comparators stay low and the latch never ends its high phase. The gate then ends it once a ramp has charged well past any normal peak, which depends on the charging current and not on vref. With vref stepped to 0 V at 0.5 ms and en low at 0.6 ms, clk falls within 2 us of en and the current is 0.13 to 1.7 nA by 0.8 ms (vref_loss, every corner).
+en low takes effect at the end of the current high phase of clk, so the last high phase is whole, and clk and ready are low from then on. The wait is at most one half period (about 15 us at 32.768 kHz) and 18.4 us at the slowest corner (clean_clock, en falling 1% into a high phase, signoff sim at every corner on the extracted core, before the count's clear until the bias is up was added). If vref is lost first, both comparators stay low and the latch never ends its high phase. The gate then ends it once a ramp has charged well past any normal peak, which depends on the charging current and not on vref. With vref stepped to 0 V at 0.5 ms and en low at 0.6 ms, clk falls within 2 us of en and the current is 0.13 to 1.7 nA by 0.8 ms (vref_loss, signoff sim at every corner on the extracted core, before the count's clear until the bias is up was added).
 
 | Case | Shortest clk phase | clk edges after en low has taken effect |
 |---|---|---|
