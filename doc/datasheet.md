@@ -164,5 +164,6 @@ en low takes effect at the end of the current high phase of clk, so the last hig
 - The clock jitter is an estimate from .noise at the crossing, since ngspice has no periodic noise analysis and its devices are silent in transient. No transient noise run checks it.
 - The model has no supply or temperature dependence. Its parameters hold at the corner, supply and temperature of the block runs that made them, and it models the disabled state only as en gating the ramps and the latch. It has no ready pin and no clock gate: its clk runs from the first ramp after en and stops as soon as en falls.
 - The test-mode logic releases its clock domains with no reset synchroniser, so that the gate opens on the first clk edge. Only the gate register, and the lowest count bit on the tck side, can go metastable at release, and each has a whole clock period to settle. The routed logic's worst hold slack is 0.12 ns at the fast corner with the 5% derate.
+- A simulation of the IP that starts enabled at its operating point should start each up-shifter's latch (x and xb) in the state of its pin, and the clock gate's run and bias_up at vdd, by .ic, as the benches do. Left free, these latches made the operating point fail at ss, ff and tt in every stepping method (design notes).
 - The up-shifters were simulated with their inputs at 0 V and at the corner's vddl (1.08 to 1.32 V) through 10 kohm, at every vdd from 2.2 to 3.6 V. No input threshold has been characterised, so drive en and the trim pins rail to rail in the vddl domain.
 - Every row of the specification is met at every corner in the CI run. Two items stand in the pending list. The drawn core is 316 x 310 um (97,824 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The project's own row on the reference's change over supply at the resistor splits (1.5%) reads 1.60% in one of 40 values (tt, sample 5, code 31, rppd/rhigh at 1.31 of typical), from mismatch of the reference's input transistor against its output cells. Three attempts are recorded in the design notes, and a feed of rppd, the best of them on the schematic, is left for a later drawing.

@@ -75,7 +75,7 @@ The worst drift is 2.48% (sample 3).
 
 **Half-cleared shifter.** With vddl absent, a shifter that wakes with en high starts the core, whose bias unit lifts dead and clears the shifters. The unit stops as soon as en is cleared, so dead stopped at about 0.83 V (sequencing_up, ss, sample 5 of 8). A trim shifter that had woken high then fought its half-on clear transistor through its latch load, and the part drew 1.2 uA from vdd with en low (2 of 8 samples over 10 nA). vddl_sense now holds dead at vdd once it passes a low threshold (a strong NMOS inverter with a weak feedback PMOS), and a live vddl releases it through a wider sense transistor. The shifters' clear transistors are longer (2 um), so that the hold trips before any shifter flips. The same run then gave 0.12 to 0.14 nA in 7 of 8 samples, and the eighth stopped at the vddl edge (see the note on the PNP below).
 
-**Supply step.** A 0.3 V step on vdd in 1 us shortened the period in which it landed by 3.7%, and a 2.2 to 3.6 V step by 11.6% (extracted core, tt, code 16, probe decks not kept). Ideal decoupling at the pins did not change it, so the path was inside the core. In the drawing, vdd tracks ran beside the bias lines, the ramps and the stack nodes, and the bias-line MIMs had vbp and vbc on their lower plate, whose parasitic to the substrate holds a PMOS gate back while its source steps with vdd. An empty routing line on each side of those nets and vdd on the lower plate of the MIMs brought the 0.3 V step to 2.4%. What was left is the charge that a vdd step pushes into vbp, the reference's bias and stack2, which reaches iref and is copied into the ramps. A 0.26 pF MIM from vdd to the cascode's source takes the same charge out of the cascode's current in the same step. The supply_step bench gives 0.34% for the 0.3 V step and 0.53% for 2.2 to 3.6 V at tt (extracted core).
+**Supply step.** A 0.3 V step on vdd in 1 us shortened the period in which it landed by 3.7%, and a 2.2 to 3.6 V step by 11.6% (extracted core, tt, code 16, probe decks not kept). Ideal decoupling at the pins did not change it, so the path was inside the core. In the drawing, vdd tracks ran beside the bias lines, the ramps and the stack nodes, and the bias-line MIMs had vbp and vbc on their lower plate, whose parasitic to the substrate holds a PMOS gate back while its source steps with vdd. An empty routing line on each side of those nets and vdd on the lower plate of the MIMs brought the 0.3 V step to 2.4%. What was left is the charge that a vdd step pushes into vbp, the reference's bias and stack2, which reaches iref and is copied into the ramps. A 0.26 pF MIM from vdd to the cascode's source takes the same charge out of the cascode's current in the same step. With 0.26 pF the supply_step bench then met its 1% row at tt, ss, ss_bcs and ff_wcs but read 1.375% at ff (3.6 to 3.3 V), where the charge to cancel is larger. Runs of the ff deck with 0, 0.26, 0.52 and 0.78 pF gave +3.95, +1.38, -1.15 and -3.59%, about 10% per pF at every corner tried, and the best values were 0.25 pF at ss and 0.37 pF at ff (extracted core, decks not kept). The capacitor is now 0.31 pF, and the unfinished clean-clone CI run on commit ab1cbba gave 0.10 to 0.89% for the 0.3 V step at the five corners and 4.2 to 6.1% for 2.2 to 3.6 V (extracted core).
 
 ## Clock gate
 
@@ -90,6 +90,10 @@ The worst drift is 2.48% (sample 3).
 **Supply ramp with the gate in.** startup_supply_vref at tt stopped with 'timestep too small' at node vdd 22 us into the 100 us ramp, startup_supply at ss at the reference's pnpMPA 39 us in, and sequencing_up at ss (nominal sample) at the pnpMPA 35 us into its vdd ramp, while startup, startup_supply at tt and startup_supply_vref at ss ran (27.44 to 32.54 kHz). The tt deck with the gate replaced by wires had not stopped when a 20-minute time limit ended it, so the gate is the likely trigger. We suspect the run latch and the six latches of the count, which are not cleared while en is held high through the ramp and so switch while vdd is a few hundred mV, as the clk load's flip-flops did when they stopped the same decks at ss. The count is now cleared until the bias is up (next note).
 
 **Count cleared until the bias is up.** The count was cleared only while run was low, so with en held high through a supply ramp it woke in any state and could open clk before the third edge, and its latches switched while vdd was a few hundred mV. startup_supply then stopped with 'timestep too small' at ss, ss_bcs and ff_wcs, and startup_supply_vref at tt, ss and ss_bcs, with the startup rig's B sources as with plain PWL sources, and a 100 ns step limit still left stops at tt and ss_bcs. The count is now also cleared until one bias unit has charged a node, bias_up, which a low run discharges. That node rises a few us after the comparators' bias, long before the first rising edge of q, and it draws no current once charged. The same decks then ran at tt, ss and ss_bcs (first clean edge at 194 us at tt and 237 us at ss from the start of the ramp). The startup rig drives vdd and en from plain PWL sources too, since B sources that read a node are a known trouble with KLU (see B sources and the operating point). In the clean-clone CI run that followed, the drift bench at tt failed its operating point at code 17, 3.0 V and -20 C, with its retry as well, since bias_up and the run latch were free there while the rest of the loop is held. With both started at vdd by .ic, the same deck converged (33.456 kHz), and every bench that starts enabled now sets them.
+
+**Supply-step bench.** Its first version compared its runs with `if $run eq 'large'`, which ngspice reads as vectors, so the second run repeated the first. It also took the period in which the step lands to be the one after the fourth rise from 0.1 ms, which held only at tt. The bench now loops on a number and finds the period in which the step lands from the rises around it.
+
+**Power-up start tried.** Before the shifter .ic was found, the benches that start enabled were changed to ramp vdd from 0 V in 20 us. That start converged, but osc at tt then stopped with 'timestep too small' 16 us into the ramp, and the window had to move to 0.25 ms, so the change was reverted.
 
 **A parameter in .ic.** `.ic v(node)={vdd}` was expanded into a number padded with spaces, and ngspice stopped with a syntax error. The decks that start enabled set the two low nodes of the last count stage (master3 and slave3) to 0 instead, which opens the gate at the operating point, so their measurement windows still start at 0.05 ms. Setting the masters of the first two stages as well made the standby bench's operating point fail at ss_bcs, so they are left free.
 
