@@ -39,7 +39,8 @@ xdet_off det run vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 * The count is cleared while run is low, and also until one bias unit has
 * charged bias_up. A part powered up with en already high then starts its
 * count from zero once the bias is up, not in whatever state the supply ramp
-* left it, and the count's latches do not switch at a few hundred mV of vdd.
+* left it. The supply-ramp benches also ran once this was in, where they had
+* stopped with 'timestep too small'.
 xup_main up_mid vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xup_casc bias_up vbc up_mid vdd sg13_hv_pmos w=1u l=2u
 xup_off bias_up runb vss vss sg13_hv_nmos w=0.5u l=0.6u
