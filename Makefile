@@ -80,8 +80,12 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout netlist lub extract layout-plot
 
+# The kit's PCell library writes each preprocessed module to one fixed name
+# in the temporary folder and removes it after, so two builds at once (the
+# fault runs) race on it; each build gets a temporary folder of its own.
 layout:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=build/layout
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=build/layout
 
 # Magic's netlist of the core, then its unit transistors merged into m=
 # devices, which the benches of signoff/shuteye.toml simulate
@@ -97,7 +101,8 @@ extract: netlist model
 	-signoff sim $(CONFIG) drift --corner tt,ss,ff,ss_bcs,ff_wcs --out build/extract/drift
 
 layout-plot: layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py -rd gds=build/layout/shuteye_core.gds -rd png=doc/plots/core_layout.png
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py -rd gds=build/layout/shuteye_core.gds -rd png=doc/plots/core_layout.png
 
 # LU.b as the rule reads, which the kit's deck checks only in part
 lub: layout
