@@ -20,16 +20,12 @@ rref vref_src vref 100k
 
 xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk ready shuteye_osc
 
-* clk load: four flip-flop clock pins and a wire
-* Each flip-flop's slave latch starts at 0 by .ic, as in the other benches.
 * The run latch and q start at 0 by .ic. With the clock gate in, the disabled
 * operating point failed every stepping method at tt.
-.ic v(xosc.run)=0 v(xosc.q)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
-xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
-xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
-xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
-xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=20f
+.ic v(xosc.run)=0 v(xosc.q)=0
+* clk load: the clock inputs of four flip-flops and a wire
+.include benches/clk_load.spice
+xload clk vddl 0 clk_load
 
 * ready load, one inverter input and a wire
 xready_load ready_n ready vddl 0 sg13g2_inv_1

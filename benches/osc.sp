@@ -16,7 +16,7 @@ cvddl vddl 0 100p
 * leakage defines, and its operating point often failed to converge.
 ven en_src 0 {vddl}
 ren en_src en 10k
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0
 * The clock gate's run latch and bias_up start high. Left free, they made
 * the drift bench's operating point fail at tt, -20 C.
 .ic v(xosc.run)={vdd} v(xosc.xgate.bias_up)={vdd}
@@ -46,16 +46,9 @@ rref vref_src vref 100k
 
 xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
-* clk load: four flip-flop clock pins and a wire
-* Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
-* leave the operating point a choice of states, and it failed in about one
-* mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
-* after which runs at -20 C stopped with 'timestep too small'.
-xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
-xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
-xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
-xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=20f
+* clk load: the clock inputs of four flip-flops and a wire
+.include benches/clk_load.spice
+xload clk vddl 0 clk_load
 
 * ready load, one inverter input and a wire
 xready_load ready_n ready vddl 0 sg13g2_inv_1

@@ -17,18 +17,12 @@ vref vref_src 0 0.6
 rref vref_src vref 100k
 
 xosc vdd vddl 0 en 0 0 0 0 trim4 vref clk ready shuteye_osc
-* Each flip-flop's slave latch starts at 0 by .ic. Left free, the four latches
-* leave the operating point a choice of states, and it failed in about one
-* mismatch sample in ten. A reset pulse instead put a breakpoint in the run,
-* after which runs at -20 C stopped with 'timestep too small'.
 * The run latch and q start at 0 by .ic. With the clock gate in, the disabled
 * operating point failed every stepping method at tt.
-.ic v(xosc.run)=0 v(xosc.q)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
-xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
-xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
-xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
-xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=20f
+.ic v(xosc.run)=0 v(xosc.q)=0
+* clk load: the clock inputs of four flip-flops and a wire
+.include benches/clk_load.spice
+xload clk vddl 0 clk_load
 
 * ready load, one inverter input and a wire
 xready_load ready_n ready vddl 0 sg13g2_inv_1
@@ -37,12 +31,17 @@ xwready ready 0 cparasitic c=10f
 .save v(clk) v(vddl) v(en)
 
 .control
-tran 100n 2.15m
+* The period 1 ms after en is compared with four periods from 1.25 ms, and
+* late_change_pct compares the period at 1.1 ms with those, to show that it
+* has stopped moving. Runs to 1.8 ms after en read 0.0008% between 1.4 and
+* 1.8 ms at tt (design notes, Shorter runs). 1.5 ms holds the last window
+* down to 26 kHz.
+tran 100n 1.5m 0 1u
 let half = v(vddl)[0]/2
 meas tran t_en when v(en)=$&half rise=1
 let t_check = t_en + 1m
-let t_mid = t_en + 1.4m
-let t_end = t_en + 1.8m
+let t_mid = t_en + 1.1m
+let t_end = t_en + 1.25m
 
 * first edges after en, for the start-up time and the first period
 meas tran t_start when v(clk)=$&half rise=1 td=$&t_en

@@ -1,10 +1,10 @@
 shuteye-clock period disturbed by a supply step while running
 .include circuits/shuteye_osc.spice
 
-* vdd steps at 0.2 ms in 1 us, through 10 ohm, decoupled on chip
+* vdd steps at 0.14 ms in 1 us, through 10 ohm, decoupled on chip
 * The first run steps by 0.3 V from the corner's supply (down at 3.6 V), the
 * second from 2.2 to 3.6 V.
-vdd vdd_src 0 pwl(0 {vdd} 200u {vdd} 201u {vdd + (vdd > 3.4 ? -0.3 : 0.3)})
+vdd vdd_src 0 pwl(0 {vdd} 140u {vdd} 141u {vdd + (vdd > 3.4 ? -0.3 : 0.3)})
 rvdd vdd_src vdd 10
 cvdd vdd 0 100p
 vddl vddl_src 0 {vddl}
@@ -36,16 +36,14 @@ xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 .ic v(xosc.xup_trim3.x)=0 v(xosc.xup_trim3.xb)={vdd}
 .ic v(xosc.xup_trim4.x)={vdd} v(xosc.xup_trim4.xb)=0
 
-* clk load as in the osc bench, each slave latch started at 0
-.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+* q and both ramps start at 0, and the last count stage so that the gate is open
+.ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0
 * The clock gate's run latch and bias_up start high. Left free, they made
 * the drift bench's operating point fail at tt, -20 C.
 .ic v(xosc.run)={vdd} v(xosc.xgate.bias_up)={vdd}
-xff1 q1 qn1 clk qn1 vddl vddl 0 sg13g2_dfrbp_1
-xff2 q2 qn2 clk qn2 vddl vddl 0 sg13g2_dfrbp_1
-xff3 q3 qn3 clk qn3 vddl vddl 0 sg13g2_dfrbp_1
-xff4 q4 qn4 clk qn4 vddl vddl 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=20f
+* clk load: the clock inputs of four flip-flops and a wire
+.include benches/clk_load.spice
+xload clk vddl 0 clk_load
 
 * ready load, one inverter input and a wire
 xready_load ready_n ready vddl 0 sg13g2_inv_1
@@ -54,33 +52,32 @@ xwready ready 0 cparasitic c=10f
 .save v(clk) v(vddl)
 
 .control
-* The rises from 0.05 ms set the period before the step, the one in which the
-* step lands and the two after it are compared with it, and the change of
-* the three periods after those is printed as the settled change.
+* The rises from 0.02 ms set the period before the step (two periods or
+* more, final from the second period after the enabled start, design notes,
+* Shorter runs), the one in which the step lands and the two after it are
+* compared with it, and the change of the three periods after those is
+* printed as the settled change. Eleven rises fit in 0.45 ms down to 26 kHz.
 let run = 0
 while run < 2
   set name = small
   if run = 1
     set name = large
-    alter @vdd[pwl] = [ 0 2.2 200u 2.2 201u 3.6 ]
+    alter @vdd[pwl] = [ 0 2.2 140u 2.2 141u 3.6 ]
   end
-  tran 100n 0.6m 0 1u
+  tran 100n 0.45m 0 1u
   let half = v(vddl)[0]/2
-  meas tran r1 when v(clk)=$&half rise=1 td=0.05m
-  meas tran r2 when v(clk)=$&half rise=2 td=0.05m
-  meas tran r3 when v(clk)=$&half rise=3 td=0.05m
-  meas tran r4 when v(clk)=$&half rise=4 td=0.05m
-  meas tran r5 when v(clk)=$&half rise=5 td=0.05m
-  meas tran r6 when v(clk)=$&half rise=6 td=0.05m
-  meas tran r7 when v(clk)=$&half rise=7 td=0.05m
-  meas tran r8 when v(clk)=$&half rise=8 td=0.05m
-  meas tran r9 when v(clk)=$&half rise=9 td=0.05m
-  meas tran r10 when v(clk)=$&half rise=10 td=0.05m
-  meas tran r11 when v(clk)=$&half rise=11 td=0.05m
-  meas tran r12 when v(clk)=$&half rise=12 td=0.05m
-  meas tran r13 when v(clk)=$&half rise=13 td=0.05m
-  meas tran r14 when v(clk)=$&half rise=14 td=0.05m
-  let rises = vector(14)
+  meas tran r1 when v(clk)=$&half rise=1 td=0.02m
+  meas tran r2 when v(clk)=$&half rise=2 td=0.02m
+  meas tran r3 when v(clk)=$&half rise=3 td=0.02m
+  meas tran r4 when v(clk)=$&half rise=4 td=0.02m
+  meas tran r5 when v(clk)=$&half rise=5 td=0.02m
+  meas tran r6 when v(clk)=$&half rise=6 td=0.02m
+  meas tran r7 when v(clk)=$&half rise=7 td=0.02m
+  meas tran r8 when v(clk)=$&half rise=8 td=0.02m
+  meas tran r9 when v(clk)=$&half rise=9 td=0.02m
+  meas tran r10 when v(clk)=$&half rise=10 td=0.02m
+  meas tran r11 when v(clk)=$&half rise=11 td=0.02m
+  let rises = vector(11)
   let rises[0] = r1
   let rises[1] = r2
   let rises[2] = r3
@@ -92,13 +89,10 @@ while run < 2
   let rises[8] = r9
   let rises[9] = r10
   let rises[10] = r11
-  let rises[11] = r12
-  let rises[12] = r13
-  let rises[13] = r14
   let before = 0
   let k = 0
-  while k < 14
-    if rises[k] < 0.2m
+  while k < 11
+    if rises[k] < 0.14m
       let before = k + 1
     end
     let k = k + 1

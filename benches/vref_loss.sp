@@ -16,7 +16,7 @@ cvddl vddl 0 100p
 * bench, because the enabled operating point failed at ss and ss_bcs.
 ven en_src 0 pwl(0 0 20u 0 20.1u {vddl} 600u {vddl} 600.1u 0)
 ren en_src en 10k
-.ic v(xosc.run)=0 v(xosc.q)=0 v(xff1.net5)=0 v(xff2.net5)=0 v(xff3.net5)=0 v(xff4.net5)=0
+.ic v(xosc.run)=0 v(xosc.q)=0
 vt0 t0_src 0 {vddl*(floor(code/1)-2*floor(code/2))}
 vt1 t1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
 vt2 t2_src 0 {vddl*(floor(code/4)-2*floor(code/8))}
@@ -36,11 +36,9 @@ xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 
 * clk and ready loads on their own supply, as in the standby bench
 vload vload 0 {vddl}
-xff1 q1 qn1 clk qn1 vload vload 0 sg13g2_dfrbp_1
-xff2 q2 qn2 clk qn2 vload vload 0 sg13g2_dfrbp_1
-xff3 q3 qn3 clk qn3 vload vload 0 sg13g2_dfrbp_1
-xff4 q4 qn4 clk qn4 vload vload 0 sg13g2_dfrbp_1
-xwclk clk 0 cparasitic c=20f
+* clk load: the clock inputs of four flip-flops and a wire
+.include benches/clk_load.spice
+xload clk vload 0 clk_load
 xready_load ready_n ready vload 0 sg13g2_inv_1
 xwready ready 0 cparasitic c=10f
 

@@ -93,7 +93,8 @@ def run_retried(folder, name, deck, names):
 def osc_includes():
     return [f".include {environment('SIGNOFF_NETLIST')}",
             f".include {stdcells()}",
-            f".include {ROOT / 'circuits/shuteye_osc.spice'}"]
+            f".include {ROOT / 'circuits/shuteye_osc.spice'}",
+            f".include {ROOT / 'benches/clk_load.spice'}"]
 
 
 def run(folder, name, deck, timeout=1800):
