@@ -15,11 +15,16 @@ SUPPLIES = (2.2, 3.0, 3.6)
 TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
 JOBS = 3
 
-# Four periods from 0.05 ms, as the osc bench counts eight. The run stops
-# after five periods of the frequency expected at that point, less 10%, so a
-# 17 kHz point takes 0.38 ms and a 33 kHz one 0.22 ms.
-SETTLE_S = 0.05e-3
-WINDOW_PERIODS = 4
+# Two periods from the first rising edge after 0.02 ms. The decks start
+# enabled at their operating point, with the bias settled and only the ramps
+# and latch set by .ic, and clk rises first at about 15 us. In runs of the
+# tt decks at 2.2 V and -20 C, 3.6 V and 70 C, and 3.0 V and 27 C (code 17,
+# seven rising edges each), the first period was within 0.003% of the later
+# ones and the second and later within 0.001%. The run stops after three
+# periods of the frequency expected at that point, less 10%, so a 17 kHz
+# point takes 0.22 ms and a 33 kHz one 0.12 ms.
+SETTLE_S = 0.02e-3
+WINDOW_PERIODS = 2
 SLOWEST_HZ = 16e3
 MARGIN = 0.9
 

@@ -17,15 +17,17 @@ FIT_CODES = (0, 16, 31)
 HELD_OUTPUT_V = 0.3
 RAMP_LOW_V = 0.15
 RAMP_HIGH_V = 0.45
-RAMP_PERIODS = 2
+RAMP_PERIODS = 1
 MODEL_PERIODS = 4
 JOBS = 3
 
-# A ramp run stops 0.05 ms plus three periods after its start, the period
-# taken long from the DC current. The largest ramp capacitance of the corners
+# A ramp run measures one period, which holds one ramp of each capacitor,
+# from the first rising edge after 0.02 ms, where the period is already
+# final within 0.003% (design notes, Shorter runs). It stops 0.02 ms plus
+# two periods after its start, the period taken long from the DC current. The largest ramp capacitance of the corners
 # is about 1.17 pF and the largest delay charge (td Ich) about 49 fC, at ff
 # with wcs passives; each gets 10 to 20% more.
-SETTLE_S = 0.05e-3
+SETTLE_S = 0.02e-3
 LONG_CAPACITANCE = 1.3e-12
 LONG_DELAY_CHARGE = 60e-15
 
@@ -145,8 +147,8 @@ _RAMP_CONTROL = f"""
 .control
 tran 100n {{stop}} 0 {{step}}
 let half = v(vddl)[0]/2
-meas tran t_first when v(clk)=$&half rise=1 td=0.05m
-meas tran t_last when v(clk)=$&half rise={RAMP_PERIODS + 1} td=0.05m
+meas tran t_first when v(clk)=$&half rise=1 td={SETTLE_S}
+meas tran t_last when v(clk)=$&half rise={RAMP_PERIODS + 1} td={SETTLE_S}
 meas tran a_low when v(xosc.icha)={RAMP_LOW_V} rise=1 td=$&t_first
 meas tran a_high when v(xosc.icha)={RAMP_HIGH_V} rise=1 td=$&t_first
 meas tran b_low when v(xosc.ichb)={RAMP_LOW_V} rise=1 td=$&t_first
