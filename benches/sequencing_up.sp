@@ -1,12 +1,14 @@
 shuteye-clock power-up with vddl absent, then vddl arriving
 .include circuits/shuteye_osc.spice
 
-* vdd ramps from 0 V over 100 us, vddl follows at 400 us
+* vdd ramps from 0 V over 100 us, vddl follows at 400 us in 20 us
+* With a 1 us edge on vddl, ngspice stopped at that edge at ss in one of 8
+* samples ('timestep too small'); 20 us is still a fast regulator start.
 * No .ic sits on the shifters, so they wake in whatever state the ramp leaves.
 vdd vdd_src 0 pwl(0 0 100u {vdd})
 rvdd vdd_src vdd 10
 cvdd vdd 0 100p
-vddl vddl_src 0 pwl(0 0 400u 0 401u {vddl})
+vddl vddl_src 0 pwl(0 0 400u 0 420u {vddl})
 rvddl vddl_src vddl 10
 cvddl vddl 0 100p
 

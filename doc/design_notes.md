@@ -89,13 +89,29 @@ The worst drift is 2.48% (sample 3).
 
 **Supply ramp with the gate in.** startup_supply_vref at tt stopped with 'timestep too small' at node vdd 22 us into the 100 us ramp, startup_supply at ss at the reference's pnpMPA 39 us in, and sequencing_up at ss (nominal sample) at the pnpMPA 35 us into its vdd ramp, while startup, startup_supply at tt and startup_supply_vref at ss ran (27.44 to 32.54 kHz). The tt deck with the gate replaced by wires had not stopped when a 20-minute time limit ended it, so the gate is the likely trigger. We suspect the run latch and the six latches of the count, which are not cleared while en is held high through the ramp and so switch while vdd is a few hundred mV, as the clk load's flip-flops did when they stopped the same decks at ss. The count is now cleared until the bias is up (next note).
 
-**Count cleared until the bias is up.** The count was cleared only while run was low, so with en held high through a supply ramp it woke in any state and could open clk before the third edge, and its latches switched while vdd was a few hundred mV. startup_supply then stopped with 'timestep too small' at ss, ss_bcs and ff_wcs, and startup_supply_vref at tt, ss and ss_bcs, with the startup rig's B sources as with plain PWL sources, and a 100 ns step limit still left stops at tt and ss_bcs. The count is now also cleared until one bias unit has charged a node, bias_up, which a low run discharges. That node rises a few us after the comparators' bias, long before the first rising edge of q, and it draws no current once charged. The same decks then ran at tt, ss and ss_bcs (first clean edge at 194 us at tt and 237 us at ss from the start of the ramp). The startup rig drives vdd and en from plain PWL sources too, since B sources that read a node are a known trouble with KLU (see B sources and the operating point). In the clean-clone CI run that followed, the drift bench at tt failed its operating point at code 17, 3.0 V and -20 C, with its retry as well, since bias_up and the run latch were free there while the rest of the loop is held. With both started at vdd by .ic, the same deck converged (33.456 kHz), and every bench that starts enabled now sets them.
+**Count cleared until the bias is up.** The count was cleared only while run was low, so with en held high through a supply ramp it woke in any state and could open clk before the third edge, and its latches switched while vdd was a few hundred mV. startup_supply then stopped with 'timestep too small' at ss, ss_bcs and ff_wcs, and startup_supply_vref at tt, ss and ss_bcs, with the startup rig's B sources as with plain PWL sources, and a 100 ns step limit still left stops at tt and ss_bcs. The count is now also cleared until one bias unit has charged a node, bias_up, which a low run discharges. That node rose a few us after the comparators' bias, long before the first rising edge of q, and it draws no current once charged. The same decks then ran at tt, ss and ss_bcs (first clean edge at 194 us at tt and 237 us at ss from the start of the ramp). The startup rig drives vdd and en from plain PWL sources too, since B sources that read a node are a known trouble with KLU (see B sources and the operating point). In the clean-clone CI run that followed, the drift bench at tt failed its operating point at code 17, 3.0 V and -20 C, with its retry as well, since bias_up and the run latch were free there while the rest of the loop is held. With both started at vdd by .ic, the same deck converged (33.456 kHz), and every bench that starts enabled now sets them.
+
+**Supply ramp at ss, still open.** The clean-clone CI run of the tree with the count clear (signoff run --only spec, -j 6) stopped sequencing_up at ss in 6 of 16 runs, 30 to 49 us into the vdd ramp (vdd about 0.6 to 1.1 V) and once at vddl's 1 us edge at 400 us, and startup_supply at ff_wcs 55 us into its ramp, each with 'timestep too small' naming the pnpMPA. Saved waveforms of a stopped sample show clear rising from 0.2 to 0.49 V in 3 us at vdd 0.62 V, while every latch of the count is pulled through its threshold at once. Tried on copies of the stopped runs, or with signoff sim at the CI seed:
+
+| Change | Result |
+|---|---|
+| clear as NOT run, bias_up out of the NAND | the stopped sample passed the ramp, then stopped at vddl's edge |
+| 20 fF from clear to vdd | one sample ran; with a MIM of that size it stopped 1.5 us earlier |
+| abstol 1e-13 or 1e-12 | no change |
+| 100 ns step limit | four stopped samples ran, about nine minutes each |
+| a PWL grid holding the step to 100 ns over the ramp only | no change |
+| 50 fF (cap_cmim) from bias_up to vss | sequencing_up at ss stopped in 3 of 8; startup_supply ran at ff_wcs but stopped at ss; startup_supply_vref stopped at ss and ss_bcs, which had run |
+| 20 fF from bias_up to vss | stopped 3 us earlier |
+| vdd ramp of 20, 50 or 200 us in place of 100 us (one sample, with the 50 fF on bias_up) | ran; 500 us stopped at 130 us |
+| vddl rising in 20 us in place of 1 us | the stop at vddl's edge is gone |
+
+Each change moves the stops between samples and corners rather than removing them, as a stop that depends on the time grid does. So the gate is unchanged, vddl rises in 20 us in the sequencing bench, and sequencing_up at ss still stops in 5 of 8 samples (signoff sim, CI seed, core extracted) and startup_supply at ff_wcs once. Those rows stand in signoff/pending. The 100 ns step limit is the one remedy that held, at a cost that CI cannot carry, and it is what a top-level simulation of a supply ramp at -20 C should use until the cause is found.
 
 **Supply-step bench.** Its first version compared its runs with `if $run eq 'large'`, which ngspice reads as vectors, so the second run repeated the first. It also took the period in which the step lands to be the one after the fourth rise from 0.1 ms, which held only at tt. The bench now loops on a number and finds the period in which the step lands from the rises around it.
 
 **Power-up start tried.** Before the shifter .ic was found, the benches that start enabled were changed to ramp vdd from 0 V in 20 us. That start converged, but osc at tt then stopped with 'timestep too small' 16 us into the ramp, and the window had to move to 0.25 ms, so the change was reverted.
 
-**A parameter in .ic.** `.ic v(node)={vdd}` was expanded into a number padded with spaces, and ngspice stopped with a syntax error. The decks that start enabled set the two low nodes of the last count stage (master3 and slave3) to 0 instead, which opens the gate at the operating point, so their measurement windows still start at 0.05 ms. Setting the masters of the first two stages as well made the standby bench's operating point fail at ss_bcs, so they are left free.
+**A parameter in .ic.** An earlier form of this note said that `.ic v(node)={vdd}` stopped ngspice with a syntax error. That is not so in ngspice 45: a two-element deck with `.param vdd=3.0` and `.ic v(a)={vdd}` starts a at 3.000 V, and the benches that start enabled (osc, standby, supply_step, sequencing_drop, and the model and drift decks) set the gate's run latch, bias_up and the up-shifter latches that way with no error in their logs. All of them but sequencing_drop also set the two low nodes of the last count stage (master3 and slave3) to 0, which opens the gate at the operating point, so their measurement windows still start at 0.05 ms. Setting the masters of the first two stages as well made the standby bench's operating point fail at ss_bcs, so they are left free.
 
 ## Testbenches and ngspice
 
@@ -143,6 +159,12 @@ That retry was needed once in the runs that checked it (drift at tt, ss, ff and 
 **Extracted core run time.** Magic's netlist of the first drawing held 505 unit transistors, 1058 resistor segments and about 7,800 capacitors, and ngspice's default solver did not finish its operating point in 10 minutes. With KLU it ran, but osc took 5.3 minutes at tt against about 1 minute for the schematic. Two changes brought it back: the resistors became bent PCells (see Layout), and the benches simulate the extracted netlist with parallel unit transistors merged into m= devices (layout/merge_units.py), which keeps every capacitor and each group's total mismatch. osc took 53 s at tt on the extracted core with the stop and resume above, and takes about 1.5 minutes with the fixed run.
 
 **B sources and the operating point.** At ff and 70 C the comparator bench failed its operating point in every stepping method, and the transient stopped with 'timestep too small'. The disabled latch was not the cause. With KLU the enabled core fails the same way whenever the deck holds a B source whose value depends on a node, even one that drives nothing, and it converges with an E source or the sparse solver in its place. The bench now drives en and the capacitor release from plain PWL sources, and alter sets their levels for each supply. On the extracted core the comparator run gives 0.978 / 1.004 us at 2.2 / 3.6 V at ff, 2.2 V, 70 C and 1.119 / 1.148 us at ff with wcs passives (corner study), and the other four corners give the same delays as before.
+
+**Shorter runs.** The spec check of signoff/shuteye.toml with the shifters and the clock gate in took 600 CPU-minutes (signoff run --only spec -j 6 on 8 cores, 91 minutes, /usr/bin/time), four times the 152 that the whole CI took for the landed design. CPU time sampled per ngspice process from /proc put drift at 154 minutes, settle 70, supply_step 38, vref_loss 34, sequencing_up 30, agree 29, clean_clock 25, the three start-up benches 43, osc 14 and sequencing_drop 13, and the model bench most of the rest. A whole-oscillator deck now holds 466 PSP transistors (the up-shifters and the gate added 182), device evaluation is about 85% of a run (ngspice rusage, settle at tt), and each clk edge costs about 200 time points, as the comparator, latch, gate, level shifter and load switch one after another, each over about 30 points at trtol=1. With trtol at 7 or 3, trtol 7 with gmin 1e-12, or trtol 7 with a 1e14 ohm shunt on every node, the settle deck at tt stopped with 'timestep too small' between 20 and 177 us, so trtol stays 1. What changed instead:
+
+- The benches load clk with the clock inputs of four flip-flops (an sg13g2_inv_1 into another, benches/clk_load.spice) in place of four whole sg13g2_dfrbp_1, whose input inverter has the same devices. A deck loses 120 transistors, the settle deck to 0.5 ms ran in 80 s against 107 to 128 s (single runs on this machine under varying load), and osc at tt reads the same 32.263 kHz while the current from vddl falls from 10.0 to 4.6 nA, the flip-flops' own leakage, which is not the IP's.
+- settle had no step limit, so 100 ns; with 1 us its deck to 0.5 ms takes 7401 time points against 10857, and its final window starts 1.25 ms after en in place of 1.8 ms.
+- A drift point measures two periods from 0.02 ms in place of four from 0.05 ms, and the model's ramp runs one period, which holds one ramp of each capacitor, from 0.02 ms in place of two from 0.05 ms. The supply-step bench takes its reference period from 0.02 ms and steps at 0.14 ms in place of 0.2 ms, and runs 0.45 ms in place of 0.6 ms. In drift decks at tt (code 17: 2.2 V and -20 C, 3.6 V and 70 C, 3.0 V and 27 C, seven rising edges each) the first period after the enabled start was within 0.003% of the later ones and the second and later within 0.001%.
 
 ## Model and test-mode logic
 
