@@ -224,7 +224,7 @@ With every row of the specification met on the extracted core, the landed design
      - With vdd up and vddl at 0 V, or vddl lost while running, both inputs of a cross-coupled shifter are 0 V, so it keeps any state and en may land high.
      - Breaks standby and power sequencing
      - vddl_sense pulls dead up by one bias unit while the core runs without vddl, holds it at vdd once raised, and clears every shifter and clk. A first version let dead stop at 0.83 V, which left a trim shifter fighting its clear with 1.2 uA (design notes).
-     - sequencing_up (vdd ramped with vddl at 0 V and no .ic on the shifters) and sequencing_drop (vddl lost while running), at ss and ff over 8 samples, with rows on current, en and clk.
+     - sequencing_up (vdd ramped with vddl at 0 V and no .ic on the shifters) and sequencing_drop (vddl lost while running), at ss and ff over 8 samples, with rows on current, en and clk. sequencing_drop is met at both corners and sequencing_up at ff; at ss ngspice stops sequencing_up in 5 of 8 samples during the vdd ramp, so those rows stand in signoff/pending (design notes, Supply ramp at ss, still open).
    * - 24
      - With vref gone the latch sits at q = qb = 1, so a high phase never ends, and an en that waits for it never acts: 0.41 uA instead of the standby figure.
      - Breaks standby in a shut-down order

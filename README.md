@@ -53,53 +53,62 @@ The behavioural model (model/shuteye_osc.va, compiled by OpenVAF) has the IP's p
 
 ## Results
 
-The table below is still the one of the landed design before its pins moved to the vddl domain, the clock gate went in and the reference was refitted over the resistor splits. The runs of those changes (signoff sim at each corner, core extracted) are in doc/design_notes.md, and a clean-clone CI run of them has not finished yet, so the table will be taken again from that run. Two of its rows describe behaviour that has since changed: en and the trim pins are now driven at vddl levels, and the first clk period after en is now within 0.012% of the final one instead of 27 to 44% short.
-
-The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run on a clean clone (25 minutes for the whole of CI on 8 cores), unless the Run column says otherwise. The core (nagata_ref and trim_mirror) is drawn and extracted, with its unit transistors merged, and the other blocks are schematics with estimated wire loads, in ngspice with the kit's corner models. Rows named Model come from the Verilog-A model with its parameters from that corner's block runs. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs), ff (3.6 V, 70 C, bcs), and the crossings ss_bcs (ss transistors with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs, 3.6 V, 70 C). The drift bench trims at 3.0 V and 27 C with each corner's process, then sweeps five temperatures and three supplies itself. The model bench runs at each corner's own supply and temperature, so its best code can differ from the code that the drift bench keeps.
+The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run on a clean clone of this tree (62 minutes for the whole of CI on 8 cores, 423 CPU-minutes), unless the Run column says otherwise. The core (nagata_ref and trim_mirror) is drawn and extracted, with its unit transistors merged, and the other blocks are schematics with estimated wire loads, in ngspice with the kit's corner models. Rows named Model come from the Verilog-A model with its parameters from that corner's block runs. The corners are tt (3.0 V, 27 C), ss (2.2 V, -20 C, resistors and capacitors wcs), ff (3.6 V, 70 C, bcs), and the crossings ss_bcs (ss transistors with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs, 3.6 V, 70 C). The drift bench trims at 3.0 V and 27 C with each corner's process, then sweeps five temperatures and three supplies itself. The model bench runs at each corner's own supply and temperature, so its best code can differ from the code that the drift bench keeps. 'stopped' marks a run that ngspice ended with 'timestep too small' during the supply ramp; that row stands in signoff/pending (design notes, Supply ramp at ss, still open).
 
 | Figure | tt | ss | ff | ss_bcs | ff_wcs | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Frequency at code 16 (kHz) | 32.13 | 27.13 | 39.04 | 39.87 | 26.59 | 26.2 to 39.3 at tt | osc |
-| Duty cycle (%) | 50.03 | 50.02 | 50.04 | 50.03 | 50.03 |  | osc |
-| Current from vdd (uA) | 0.402 | 0.312 | 0.547 | 0.402 | 0.411 |  | osc |
-| Current from vddl, clk load included (uA) | 0.010 | 0.005 | 0.091 | 0.008 | 0.087 |  | osc |
-| Total supply current (uA) | 0.412 | 0.317 | 0.637 | 0.409 | 0.498 | 1.5 at tt (stretch 0.8) | osc |
-| Current with en low (nA) | 0.23 | 0.18 | 1.16 | 0.18 | 1.16 | 10 (own row) | standby |
-| vref disturbance at the pin (mV) | 2.87 | 2.22 | 3.69 | 3.56 | 2.38 | 10 (own row) | osc |
-| First clk edge after en (us) | 164 | 230 | 112 | 190 | 135 |  | settle |
-| First period after en, short by (%) | 36 | 27 | 43 | 44 | 28 |  | settle |
-| Period error 1 ms after en (%) | 0.0008 | 0.0007 | 0.0020 | 0.0020 | 0.0007 | 2 | settle |
-| First clk edge from a 100 us supply ramp (us) | 77 | 165 | 76 | 144 | 48 |  | startup_supply |
-| Start-up, vref 100 us after en (kHz) | 32.12 | 27.12 | 39.05 | 39.86 | 26.59 | 16.4 to 65.5 (own row) | startup |
-| Start-up, vdd ramped with en tied to it (kHz) | 32.12 | 27.12 | 39.04 | 39.86 | 26.59 | 16.4 to 65.5 (own row) | startup_supply |
-| Start-up, vdd ramp, then vref (kHz) | 32.12 | 27.12 | 39.04 | 39.87 | 26.59 | 16.4 to 65.5 (own row) | startup_supply_vref |
+| Frequency at code 16 (kHz) | 32.26 | 27.39 | 39.14 | 40.22 | 26.61 | 26.2 to 39.3 at tt | osc |
+| Duty cycle (%) | 50.01 | 50.01 | 50.00 | 50.01 | 50.00 |  | osc |
+| Current from vdd (uA) | 0.406 | 0.314 | 0.558 | 0.404 | 0.420 |  | osc |
+| Current from vddl, clk load's clock inverters included (uA) | 0.005 | 0.002 | 0.026 | 0.003 | 0.024 |  | osc |
+| Total supply current (uA) | 0.411 | 0.316 | 0.584 | 0.407 | 0.444 | 1.5 at tt (stretch 0.8) | osc |
+| Current with en low (nA) | 0.22 | 0.16 | 1.37 | 0.16 | 1.37 | 10 (own row) | standby |
+| vref disturbance at the pin (mV) | 2.87 | 2.22 | 3.68 | 3.56 | 2.38 | 10 (own row) | osc |
+| First clean clk edge after en (us) | 189 | 251 | 138 | 194 | 183 | 1000 (own row) | settle |
+| First clk period after en, off the final one by (%) | 0.0010 | 0.0021 | 0.0121 | 0.0093 | 0.0081 |  | settle |
+| Period error 1 ms after en (%) | 0.0000 | 0.0007 | 0.0020 | 0.0040 | 0.0007 | 2 | settle |
+| Shortest clk phase at start and at stop (% of the period) | 49.99 | 49.99 | 49.99 | 49.99 | 50.00 | 45 (own row) | clean_clock |
+| clk edges after en low has taken effect | 0 | 0 | 0 | 0 | 0 | 0 (own row) | clean_clock |
+| ready against the first clean clk edge (ns) | 0.7 | 1.2 | 0.5 | 1.2 | 0.6 | 100 (own row) | clean_clock |
+| Current 0.2 ms after en low with vref lost (nA) | 0.19 | 0.13 | 1.70 | 0.13 | 1.71 | 10 (own row) | vref_loss |
+| Period disturbed by a 0.3 V vdd step in 1 us (%) | 0.23 | 0.58 | 0.75 | 0.25 | 0.14 | 1 (own row) | supply_step |
+| Same, 2.2 to 3.6 V in 1 us (%) | 3.37 | 8.18 | 2.18 | 2.27 | 5.89 |  | supply_step |
+| First clk edge from a 100 us supply ramp (us) | 194 | 237 | 133 | 189 | stopped |  | startup_supply |
+| Start-up, vref 100 us after en (kHz) | 32.26 | 27.39 | 39.14 | 40.22 | 26.61 | 16.4 to 65.5 (own row) | startup |
+| Start-up, vdd ramped with en high (kHz) | 32.26 | 27.39 | 39.14 | 40.23 | stopped | 16.4 to 65.5 (own row) | startup_supply |
+| Start-up, vdd ramp, then vref (kHz) | 32.26 | 27.39 | 39.14 | 40.23 | 26.61 | 16.4 to 65.5 (own row) | startup_supply_vref |
 | Trim code kept by the procedure | 17 | 24 | 10 | 10 | 24 |  | drift |
-| Error after trim at 3.0 V, 27 C (%) | 0.28 | 0.25 | 0.49 | 0.95 | 0.70 | 2 | drift |
-| Drift after trim, -20 to 70 C, 2.2 to 3.6 V (%) | 1.40 | 1.11 | 1.43 | 1.27 | 1.43 | 4 (stretch 2) | drift |
-| Reference change, 2.2 to 3.6 V (%) | 0.15 | 0.13 | 0.45 | 0.18 | 0.34 | 2 | ref_supply |
-| Model: frequency at code 16 (kHz) | 32.11 | 27.12 | 39.03 | 39.84 | 26.58 |  | model |
-| Model: effective ramp capacitance (fF) | 1065 | 1165 | 965 | 967 | 1164 |  | model |
-| Model: delay at code 16 (ns) | 920 | 862 | 934 | 646 | 1238 |  | model |
-| Model: best code | 17 | 24 | 10 | 9 | 24 |  | model |
-| Model: error at the best code (%) | 0.26 | 0.86 | 0.09 | 0.75 | 1.17 | 2 | model |
-| Model: largest trim step (%) | 3.39 | 3.39 | 3.38 | 3.39 | 3.38 | 4 | model |
-| Model: trim span | 2.314 | 2.314 | 2.311 | 2.317 | 2.308 | 2.2 | model |
-| Model against transistors, codes 0, 16, 31, 8, 24 (%) | 0.084 | 0.051 | 0.119 | 0.142 | 0.042 | 2 | agree |
-| Transistor span, f(31)/f(0) | 2.311 | 2.312 | 2.305 | 2.311 | 2.306 | 2.2 (own row) | agree |
-| Clock jitter over one period, rms (ns), estimate from .noise | 19.0 | 21.7 | 16.2 | 15.4 | 22.8 | | jitter (make jitter) |
+| Error after trim at 3.0 V, 27 C (%) | 0.71 | 0.18 | 0.88 | 1.35 | 0.30 | 2 | drift |
+| Drift after trim, -20 to 70 C, 2.2 to 3.6 V (%) | 1.89 | 1.65 | 1.81 | 1.63 | 1.93 | 4 (stretch 2) | drift |
+| Reference change, 2.2 to 3.6 V (%) | 0.58 | 0.52 | 0.40 | 0.22 | 0.51 | 2 | ref_supply |
+| Same, worst of both resistor splits and codes 0, 16, 31 (%) | 0.59 | 0.43 | 0.44 | 0.43 | 0.44 | 1.5 (own row) | ref_supply |
+| Model: frequency at code 16 (kHz) | 32.25 | 27.37 | 39.12 | 40.19 | 26.60 |  | model |
+| Model: effective ramp capacitance (fF) | 1051 | 1152 | 952 | 953 | 1150 |  | model |
+| Model: delay at code 16 (ns) | 923 | 861 | 936 | 646 | 1245 |  | model |
+| Model: best code | 17 | 23 | 10 | 9 | 24 |  | model |
+| Model: error at the best code (%) | 0.67 | 0.90 | 0.31 | 0.12 | 1.10 | 2 | model |
+| Model: largest trim step (%) | 3.39 | 3.38 | 3.38 | 3.39 | 3.38 | 4 | model |
+| Model: trim span | 2.314 | 2.313 | 2.312 | 2.317 | 2.308 | 2.2 | model |
+| Model against transistors, codes 0, 16, 31, 8, 24 (%) | 0.053 | 0.051 | 0.125 | 0.096 | 0.035 | 2 | agree |
+| Transistor span, f(31)/f(0) | 2.312 | 2.313 | 2.307 | 2.313 | 2.308 | 2.2 (own row) | agree |
 
-The current from vddl includes the four flip-flops that load clk in the benches, which leak about 75 nA at ff and 70 C. The standby bench puts that load on its own supply. The test-mode logic is not in the osc bench: its idle current on vddl is 40.6 nA by the typical Liberty (flow bench, leakage and the clock gate's clk pin at 32.768 kHz), so the total at tt with the idle logic is 0.453 uA. The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. jitter.sp takes the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset (kT/C) and of vref's filter, each turned into time by the ramp's slope, and sums two independent half periods. It was run once at each corner, outside CI.
+The benches load clk with the clock inputs of four flip-flops and 20 fF of wire (benches/clk_load.spice: an sg13g2_inv_1 into another, the devices behind an sg13g2_dfrbp_1 clock pin), and the current from vddl includes those inverters. The flip-flops' own leakage, about 19 nA each at ff and 70 C, belongs to the logic that the clock drives and is not counted. The standby bench puts the load on its own supply. The test-mode logic is not in the osc bench: its idle current on vddl is 40.6 nA by the typical Liberty (flow bench, leakage and the clock gate's clk pin at 32.768 kHz), so the total at tt with the idle logic is 0.451 uA. The jitter (15.4 to 22.8 ns rms over one period at the five corners, `make jitter`) is an estimate from the landed design before the pins and the clock gate, and it was not run again. It is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. jitter.sp takes the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset (kT/C) and of vref's filter, each turned into time by the ramp's slope, and sums two independent half periods.
+
+The supply-order benches ran at ss and ff over the 8 samples. With vddl absent after the vdd ramp the current from both supplies was 1.26 to 1.29 nA at ff and 0.11 to 0.12 nA at ss (the three samples of eight that ngspice did not stop), with en and clk low, and clk started 143 to 249 us after vddl arrived (sequencing_up). With vddl dropped while running, the shifted en fell 41 to 56 us later, clk stayed low, and the current was 0.10 to 1.26 nA (sequencing_drop).
 
 Over the fixed-seed mismatch run (8 samples), the worst figures were:
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Model: error at the best code (%) | 0.92 | 0.99 | 1.45 | 2 | model |
-| Model: largest trim step (%) | 3.60 | 3.64 | 3.57 | 4 | model |
-| Model: least trim span | 2.300 | 2.297 | 2.298 | 2.2 | model |
-| Reference change, 2.2 to 3.6 V (%) | 0.80 | | | 2 | ref_supply |
-| Largest trim step of the core's charging current (%) | 3.61 | | | 4 (own row) | trim_law |
-| Least trim span of the core's charging current | 2.298 | | | 2.2 (own row) | trim_law |
+| Figure | tt | ss | ff | ss_bcs | ff_wcs | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Model: error at the best code (%) | 0.97 | 1.21 | 1.27 | | | 2 | model |
+| Model: largest trim step (%) | 3.56 | 3.61 | 3.53 | | | 4 | model |
+| Model: least trim span | 2.301 | 2.298 | 2.301 | | | 2.2 | model |
+| Reference change, 2.2 to 3.6 V (%) | 1.26 | 1.29 | 0.85 | 0.85 | 1.15 | 2 at tt | ref_supply |
+| Same, worst of both resistor splits and codes 0, 16, 31 (%) | 1.61 | 1.50 | 1.20 | 1.50 | 1.20 | 1.5 (own row, pending) | ref_supply |
+| Charging current span, -20 to 70 C, code 16 (%) | 0.60 | 0.54 | 0.61 | 0.38 | 0.57 | | ref_temp |
+| Same, worst of both resistor splits (%) | 0.80 | 0.59 | 0.76 | 0.76 | 0.83 | 1.5 (own row) | ref_temp |
+| Largest trim step of the core's charging current (%) | 3.57 | | | | | 4 (own row) | trim_law |
+| Least trim span of the core's charging current | 2.296 | | | | | 2.2 (own row) | trim_law |
 
 The test-mode logic and its flow:
 
@@ -115,9 +124,9 @@ The test-mode logic and its flow:
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Charging current at code 16, core alone (nA), tt / ss / ff | 43.62 / 39.78 / 48.77 | 34 to 56 (own row) | core, signoff/core.toml |
-| Core area | 310 x 290 um (89,974 um2) | plan's target 200 x 200 um | signoff/core.toml |
-| LU.b, farthest N+ from a tie (um) | 7.37 | 20 | make lub |
+| Charging current at code 16, core alone (nA), tt / ss / ff | 43.26 / 39.70 / 48.21 | 34 to 56 (own row) | core, signoff/core.toml |
+| Core area | 316 x 310 um (97,824 um2) | plan's target 200 x 200 um (pending) | signoff/core.toml |
+| LU.b, farthest N+ from a tie (um) | 8.12 | 20 | make lub |
 
 On the schematic core the osc run gives 33.44 kHz at tt, and the extracted core runs 3.9% slower, mostly from about 75 fF of wiring on each charging output. The trim law bench was also run over the 8 samples at the other corners outside CI, on the schematic core: the worst step was 3.53% (ss) and the least span 2.281 (ff_wcs). Each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at 2.2 V, sf, fs and both crossings) is in doc/corner_study.md.
 

@@ -44,7 +44,7 @@ Two 1 pF MIM capacitors are charged in turn. When a ramp passes vref, its compar
 | rst_n, test_en, tck | input | vddl levels | logic reset (active low), test mode, tester clock (1 MHz) |
 | sdo, sdo_valid | output | vddl levels | count, MSB first, and its strobe |
 
-Each of en and trim0 to trim4 enters through an up-shifter of its own (sg13_hv devices on vdd, an input inverter on vddl and a latch with no static current). The testbenches drive them from vddl-level sources through 10 kohm. While vddl is absent, or falls while the oscillator runs, every shifter is cleared, so en reads low, the oscillator stops and clk and ready are pulled low. The testbenches load clk with four sg13g2_dfrbp_1 clock pins and 20 fF of wire, and ready with one sg13g2_inv_1 input and 10 fF.
+Each of en and trim0 to trim4 enters through an up-shifter of its own (sg13_hv devices on vdd, an input inverter on vddl and a latch with no static current). The testbenches drive them from vddl-level sources through 10 kohm. While vddl is absent, or falls while the oscillator runs, every shifter is cleared, so en reads low, the oscillator stops and clk and ready are pulled low. The testbenches load clk with the clock inputs of four sg13g2_dfrbp_1 (each an sg13g2_inv_1 into another, the devices behind the clock pin) and 20 fF of wire, and ready with one sg13g2_inv_1 input and 10 fF. The supply-ramp benches put the four clock pins in as 12 fF.
 
 ## Operating conditions
 
@@ -59,35 +59,43 @@ Each of en and trim0 to trim4 enters through an up-shifter of its own (sg13_hv d
 
 ## Electrical characteristics
 
-The table is still that of the landed design before the pins moved to the vddl domain, the clock gate went in and the reference was refitted; the sections on start-up and disable timing below give the figures of those changes. Every figure in the table comes from the `signoff run` of signoff/shuteye.toml in CI (the CI run on a clean clone, 25 minutes on 8 cores), with the core (nagata_ref and trim_mirror) drawn and extracted and the other blocks as schematics with estimated wire loads, in ngspice with the kit's models, unless its Source says otherwise. Typ is tt (3.0 V, 27 C). Min and Max are taken over tt, ss (2.2 V, -20 C, wcs passives), ff (3.6 V, 70 C, bcs passives), ss_bcs (ss with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs passives, 3.6 V, 70 C).
+Every figure in the table comes from the `signoff run` of signoff/shuteye.toml in CI (the CI run on a clean clone of this tree, 62 minutes on 8 cores), with the core (nagata_ref and trim_mirror) drawn and extracted and the other blocks as schematics with estimated wire loads, in ngspice with the kit's models, unless its Source says otherwise. Typ is tt (3.0 V, 27 C). Min and Max are taken over tt, ss (2.2 V, -20 C, wcs passives), ff (3.6 V, 70 C, bcs passives), ss_bcs (ss with bcs passives, 2.2 V, -20 C) and ff_wcs (ff with wcs passives, 3.6 V, 70 C).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, untrimmed | code 16 | 26.59 | 32.13 | 39.87 | kHz | osc, extracted core |
-| Frequency error after trim | trimmed at 3.0 V, 27 C | | 0.28 | 0.95 | % | drift, extracted core |
-| Frequency change after trim | -20 to 70 C, 2.2 to 3.6 V | | 1.40 | 1.43 | % | drift, extracted core |
-| Trim range, relative to code 16 | codes 0 and 31 | 0.651 | | 1.508 | | trim law |
-| Largest trim step | adjacent codes | | 3.39 | 3.64 | % | model, corners and 8 mismatch samples at tt, ss and ff |
-| Trim span, f(31) / f(0) | | 2.297 | 2.314 | | | model, corners and 8 mismatch samples |
-| Duty cycle | | 50.02 | 50.03 | 50.04 | % | osc, extracted core |
-| Supply current, vdd | running, code 16 | 0.312 | 0.402 | 0.547 | uA | osc, extracted core |
-| Supply current, vddl | running, clk loaded by four flip-flops | 0.005 | 0.010 | 0.091 | uA | osc, schematic level shifter and load |
-| Supply current, test-mode logic idle | vddl, test_en low | | 40.6 | | nA | flow, typical Liberty |
-| Total supply current | running, idle logic included | | 0.453 | | uA | osc and flow |
-| Current with en low | both supplies, clk load on its own supply | 0.18 | 0.23 | 1.16 | nA | standby, transient, extracted core |
-| Start-up from en | en to the first clk edge | 112 | 164 | 230 | us | settle, extracted core |
-| Period error 1 ms after en | against the final period | | 0.0008 | 0.0020 | % | settle, extracted core |
-| Start-up from power-on | start of a 100 us vdd ramp to the first clk edge, en tied to vdd | 48 | 77 | 165 | us | startup_supply, extracted core |
-| vref disturbance at the pin | 100 kohm source | | 2.87 | 3.69 | mV | osc, extracted core |
-| Reference current change | 2.2 to 3.6 V | | 0.15 | 0.45 | % | ref_supply, extracted core |
-| Same, over 8 mismatch samples | tt | | | 0.80 | % | ref_supply, extracted core |
-| Period jitter, rms | code 16 | 15.4 | 19.0 | 22.8 | ns | jitter, estimate from .noise (make jitter), extracted core |
-| Model against transistors | codes 0, 16, 31 fitted, 8 and 24 not | | 0.084 | 0.142 | % | agree |
-| Count at 32.768 kHz | 1024 periods, tck 1 MHz | | 31250 | | | logic, RTL in Icarus |
-| Logic setup slack | slow and fast Liberty, 5% derate | 478.6 | | | ns | flow, routed |
-| Logic hold slack | slow and fast Liberty, 5% derate | 0.12 | | | ns | flow, routed |
+| Frequency, untrimmed | code 16 | 26.61 | 32.26 | 40.22 | kHz | osc, extracted core |
+| Frequency error after trim | trimmed at 3.0 V, 27 C |  | 0.71 | 1.35 | % | drift, extracted core |
+| Frequency change after trim | -20 to 70 C, 2.2 to 3.6 V |  | 1.89 | 1.93 | % | drift, extracted core |
+| Trim range, relative to code 16 | codes 0 and 31 | 0.651 |  | 1.508 |  | trim law |
+| Largest trim step | adjacent codes |  | 3.39 | 3.61 | % | model, corners and 8 mismatch samples at tt, ss and ff |
+| Trim span, f(31) / f(0) |  | 2.298 | 2.314 |  |  | model, corners and 8 mismatch samples |
+| Duty cycle |  | 50.00 | 50.01 | 50.01 | % | osc, extracted core |
+| Supply current, vdd | running, code 16 | 0.314 | 0.406 | 0.558 | uA | osc, extracted core |
+| Supply current, vddl | running, clk loaded by four clock inputs and 20 fF | 0.002 | 0.005 | 0.026 | uA | osc, schematic level shifter and load |
+| Supply current, test-mode logic idle | vddl, test_en low |  | 40.6 |  | nA | flow, typical Liberty |
+| Total supply current | running, idle logic included |  | 0.451 |  | uA | osc and flow |
+| Current with en low | both supplies, clk load on its own supply | 0.16 | 0.22 | 1.37 | nA | standby, transient, extracted core |
+| Start-up from en | en to the first clean clk edge | 138 | 189 | 251 | us | settle, extracted core |
+| First clk period after en | against the final period |  | 0.0010 | 0.0121 | % | settle, extracted core |
+| Period error 1 ms after en | against the final period |  | 0.0000 | 0.0040 | % | settle, extracted core |
+| Start-up from power-on | start of a 100 us vdd ramp to the first clean clk edge, en high | 133 | 194 | 237 | us | startup_supply, extracted core; ngspice stops at ff_wcs |
+| Shortest clk phase | from en to en low taken effect | 49.99 |  |  | % of the period | clean_clock, extracted core |
+| Disable current with vref lost | 0.2 ms after en low |  | 0.19 | 1.71 | nA | vref_loss, extracted core |
+| Period change from a vdd step | 0.3 V in 1 us, code 16 |  | 0.23 | 0.75 | % | supply_step, extracted core |
+| Same | 2.2 to 3.6 V in 1 us |  | 3.37 | 8.18 | % | supply_step, extracted core |
+| vref disturbance at the pin | 100 kohm source |  | 2.87 | 3.68 | mV | osc, extracted core |
+| Reference current change | 2.2 to 3.6 V |  | 0.58 | 0.58 | % | ref_supply, extracted core |
+| Same, over 8 mismatch samples | every corner |  |  | 1.29 | % | ref_supply, extracted core |
+| Same, at the resistor splits | rppd/rhigh at 0.76 and 1.31, codes 0, 16, 31 |  | 0.59 | 0.59 | % | ref_supply, extracted core |
+| Same, at the splits over 8 mismatch samples | every corner |  |  | 1.61 | % | ref_supply, extracted core (pending row, 1.5%) |
+| Charging current span over temperature at the splits | -20 to 70 C, code 16, 8 mismatch samples |  |  | 0.83 | % | ref_temp, extracted core |
+| Period jitter, rms | code 16 | 15.4 | 19.0 | 22.8 | ns | jitter, estimate from .noise (make jitter), extracted core, landed design before the pins and the gate |
+| Model against transistors | codes 0, 16, 31 fitted, 8 and 24 not |  | 0.053 | 0.125 | % | agree |
+| Count at 32.768 kHz | 1024 periods, tck 1 MHz |  | 31250 |  |  | logic, RTL in Icarus |
+| Logic setup slack | slow and fast Liberty, 5% derate | 478.6 |  |  | ns | flow, routed |
+| Logic hold slack | slow and fast Liberty, 5% derate | 0.12 |  |  | ns | flow, routed |
 
-The vddl current of the osc bench includes the four flip-flops that load clk, which leak about 75 nA at ff and 70 C. The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient: it sums the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset and of vref's filter, each turned into time by the ramp's slope, over two independent half periods. Over 1024 periods it adds about 0.6 us rms to a count, under one count of tck.
+The vddl current of the osc bench includes the clock inverters of its clk load but not the leakage of the flip-flops behind them (about 19 nA each at ff and 70 C). The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient: it sums the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset and of vref's filter, each turned into time by the ramp's slope, over two independent half periods. Over 1024 periods it adds about 0.6 us rms to a count, under one count of tck.
 
 ## Trim procedure and test-mode timing
 
@@ -116,11 +124,11 @@ Each rise of test_en starts exactly one count. Both clocks are gated off while t
 
 ## Curves
 
-Frequency change after trim at every corner, against temperature at 3.0 V and against supply at 27 C, from the drift bench of the CI run on a clean clone, 25 minutes on 8 cores:
+Frequency change after trim at every corner, against temperature at 3.0 V and against supply at 27 C, from the drift bench of the CI run on a clean clone, 62 minutes on 8 cores:
 
 ![Drift after trim](plots/drift.png)
 
-The trim table of the model at every corner, with its parameters from the block runs at that corner (model bench, the CI run on a clean clone, 25 minutes on 8 cores). `make trim-table CORNER=ss` prints one of them.
+The trim table of the model at every corner, with its parameters from the block runs at that corner (model bench, the CI run on a clean clone, 62 minutes on 8 cores). `make trim-table CORNER=ss` prints one of them.
 
 ![Trim table](plots/trim_table.png)
 
@@ -130,7 +138,7 @@ One Nagata cell of the reference: its output current against its input current f
 
 ![Temperature-fixed point](plots/nagata_fixed_point.png)
 
-The drawn core, 310 x 290 um (`make layout-plot`, from the drawing that the CI run extracted):
+The drawn core, 316 x 310 um (`make layout-plot`, from the drawing that the CI run extracted):
 
 ![Core layout](plots/core_layout.png)
 
@@ -147,11 +155,11 @@ No block is a feedback amplifier. The comparators run open loop, the latch is a 
 | sequencing_up | vdd ramps with vddl at 0 V, vddl arrives 300 us later | en reads low and the current stays under 10 nA while vddl is absent, then clk starts |
 | sequencing_drop | vddl falls to 0 V while the oscillator runs | en low, clk low and under 10 nA 300 us later |
 
-The clock gate holds clk low from en until the third rising edge of the latch, when the period is final, and ready rises with that edge. Its count is cleared while the oscillator is off and until the comparators' bias is up, so a part powered up with en already high counts from zero as well. The first clk period after en is within 0.012% of the final one at every corner, against 27 to 44% short before the gate, and the first clean edge comes 137 to 250 us after en, most of it the reference and its bias lines charging at nA levels (settle, signoff sim at each corner on the extracted core, before the count's clear until the bias is up was added).
+The clock gate holds clk low from en until the third rising edge of the latch, when the period is final, and ready rises with that edge. Its count is cleared while the oscillator is off and until the comparators' bias is up, so a part powered up with en already high counts from zero as well. The first clk period after en is within 0.013% of the final one at every corner, against 27 to 44% short before the gate, and the first clean edge comes 138 to 251 us after en, most of it the reference and its bias lines charging at nA levels (settle, the CI run). ngspice stops the supply-ramp runs in some cases at -20 C (startup_supply at ff_wcs, sequencing_up at ss in 5 of 8 samples); see Limitations.
 
 ## Disable timing
 
-en low takes effect at the end of the current high phase of clk, so the last high phase is whole, and clk and ready are low from then on. The wait is at most one half period (about 15 us at 32.768 kHz) and 18.4 us at the slowest corner (clean_clock, en falling 1% into a high phase, signoff sim at every corner on the extracted core, before the count's clear until the bias is up was added). If vref is lost first, both comparators stay low and the latch never ends its high phase. The gate then ends it once a ramp has charged well past any normal peak, which depends on the charging current and not on vref. With vref stepped to 0 V at 0.5 ms and en low at 0.6 ms, clk falls within 2 us of en and the current is 0.13 to 1.7 nA by 0.8 ms (vref_loss, signoff sim at every corner on the extracted core, before the count's clear until the bias is up was added).
+en low takes effect at the end of the current high phase of clk, so the last high phase is whole, and clk and ready are low from then on. The wait is at most one half period (about 15 us at 32.768 kHz) and 18.6 us at the slowest corner (clean_clock, en falling 1% into a high phase, the CI run). If vref is lost first, both comparators stay low and the latch never ends its high phase. The gate then ends it once a ramp has charged well past any normal peak, which depends on the charging current and not on vref. With vref stepped to 0 V at 0.5 ms and en low at 0.6 ms, the last fall of clk comes within 1.4 us of en low and the current is 0.13 to 1.71 nA by 0.8 ms (vref_loss, the CI run).
 
 | Case | Shortest clk phase | clk edges after en low has taken effect |
 |---|---|---|
@@ -166,4 +174,4 @@ en low takes effect at the end of the current high phase of clk, so the last hig
 - The test-mode logic releases its clock domains with no reset synchroniser, so that the gate opens on the first clk edge. Only the gate register, and the lowest count bit on the tck side, can go metastable at release, and each has a whole clock period to settle. The routed logic's worst hold slack is 0.12 ns at the fast corner with the 5% derate.
 - A simulation of the IP that starts enabled at its operating point should start each up-shifter's latch (x and xb) in the state of its pin, and the clock gate's run and bias_up at vdd, by .ic, as the benches do. Left free, these latches made the operating point fail at ss, ff and tt in every stepping method (design notes).
 - The up-shifters were simulated with their inputs at 0 V and at the corner's vddl (1.08 to 1.32 V) through 10 kohm, at every vdd from 2.2 to 3.6 V. No input threshold has been characterised, so drive en and the trim pins rail to rail in the vddl domain.
-- Every row of the specification is met at every corner in the CI run. Two items stand in the pending list. The drawn core is 316 x 310 um (97,824 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The project's own row on the reference's change over supply at the resistor splits (1.5%) reads 1.60% in one of 40 values (tt, sample 5, code 31, rppd/rhigh at 1.31 of typical), from mismatch of the reference's input transistor against its output cells. Three attempts are recorded in the design notes, and a feed of rppd, the best of them on the schematic, is left for a later drawing.
+- Every row of the specification is met at every corner in the CI run. Four items stand in the pending list. The drawn core is 316 x 310 um (97,824 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The project's own row on the reference's change over supply at the resistor splits (1.5%) reads 1.61% in one of 40 values (tt, sample 5, code 31, rppd/rhigh at 1.31 of typical), from mismatch of the reference's input transistor against its output cells. Three attempts are recorded in the design notes, and a feed of rppd, the best of them on the schematic, is left for a later drawing. The project's own rows on power-up with vddl absent (sequencing_up) and on start-up from a supply ramp (startup_supply) are not judged at ss and at ff_wcs, because ngspice stops those runs with 'timestep too small' during the vdd ramp at -20 C, in 5 of 8 samples at ss and at ff_wcs. With a 100 ns step limit the stopped sequencing samples tried ran and met every row. A top-level simulation of a supply ramp at -20 C should use such a step limit until the cause, the clock gate's count latches switching together near 0.6 V, is mended (design notes, Supply ramp at ss, still open).

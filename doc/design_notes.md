@@ -166,6 +166,8 @@ That retry was needed once in the runs that checked it (drift at tt, ss, ff and 
 - settle had no step limit, so 100 ns; with 1 us its deck to 0.5 ms takes 7401 time points against 10857, and its final window starts 1.25 ms after en in place of 1.8 ms.
 - A drift point measures two periods from 0.02 ms in place of four from 0.05 ms, and the model's ramp runs one period, which holds one ramp of each capacitor, from 0.02 ms in place of two from 0.05 ms. The supply-step bench takes its reference period from 0.02 ms and steps at 0.14 ms in place of 0.2 ms, and runs 0.45 ms in place of 0.6 ms. In drift decks at tt (code 17: 2.2 V and -20 C, 3.6 V and 70 C, 3.0 V and 27 C, seven rising edges each) the first period after the enabled start was within 0.003% of the later ones and the second and later within 0.001%.
 
+With these the whole of CI on a clean clone took 62 minutes on 8 cores and 423 CPU-minutes (/usr/bin/time around .ci/run), against 80 minutes for the run before them, whose spec check alone had taken 600 CPU-minutes. The spec check of a local run of the same tree took 383 CPU-minutes with its faults, of which CPU time sampled per ngspice process put the model bench at 75 (without the fault that reruns part of it), drift 58, sequencing_up 38, settle 33, vref_loss 25, supply_step 23 and startup_supply_vref 20. That is still more than twice the 180 CPU-minutes that CI may use, and twice the 30 minutes that the issue aims at, so the run time stays open: the model bench's three transistor runs per mismatch sample, and runs that start from en where the enabled operating point would do, are the next places to look.
+
 ## Model and test-mode logic
 
 **Model time step.** In a rerun of one sample's model deck (tt, mismatch sample 2, parameters from the extracted core), at ngspice's default reltol the Verilog-A model's period alternated by 0.5% from one cycle to the next (31.24 and 31.50 us at code 15), and a first model bench that ran all 32 codes as instances of one transient caught a false latch edge in one mismatch sample, which read 42.8 kHz at code 15 and a 37.7% step. Each code now runs on its own with method=gear, reltol=1e-5 and vntol=1e-9, where the period holds to 0.001% from cycle to cycle, and the model runs as its equation within 0.01% (tests/test_model.py).
