@@ -213,7 +213,7 @@ With every row of the specification met on the extracted core, the landed design
    * - 21
      - Drift was signed off on nominal parts only, while mismatch of M1 against the output cells moves the temperature balance part by part.
      - Risk to drift on silicon
-     - The drift bench was run over mismatch at tt with a seed other than CI's, and the worst finished sample stands in the datasheet. The nominal run and three samples finished (drift 1.89 to 2.48%), and the run was stopped for time before the other five.
+     - The drift bench was run over mismatch at tt with a seed other than CI's (seed 7), and the worst sample stands in the datasheet beside the nominal figure: drift 1.79 to 2.32% over the 8 samples against 1.89% nominal, trim error 0.06 to 0.95%, codes 15 to 18.
      - That run, outside CI (design notes, Refit over the splits).
    * - 22
      - The up-shifter's hardest case is ss, -20 C, vdd 3.6 V against vddl 1.08 V, with 0.38 V of overdrive on the input pair against 2.9 V on the latch PMOS.

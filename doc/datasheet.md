@@ -66,6 +66,7 @@ Every figure in the table comes from the `signoff run` of signoff/shuteye.toml i
 | Frequency, untrimmed | code 16 | 26.61 | 32.26 | 40.22 | kHz | osc, extracted core |
 | Frequency error after trim | trimmed at 3.0 V, 27 C |  | 0.71 | 1.35 | % | drift, extracted core |
 | Frequency change after trim | -20 to 70 C, 2.2 to 3.6 V |  | 1.89 | 1.93 | % | drift, extracted core |
+| Same, over 8 mismatch samples | tt, seed 7, outside CI | 1.79 | 1.89 | 2.32 | % | drift (signoff sim --samples 8 --seed 7), extracted core; Typ is the nominal part |
 | Trim range, relative to code 16 | codes 0 and 31 | 0.651 |  | 1.508 |  | trim law |
 | Largest trim step | adjacent codes |  | 3.39 | 3.61 | % | model, corners and 8 mismatch samples at tt, ss and ff |
 | Trim span, f(31) / f(0) |  | 2.298 | 2.314 |  |  | model, corners and 8 mismatch samples |

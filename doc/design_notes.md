@@ -26,7 +26,7 @@ Each failure met while building the circuit, with its cause and the fix. A figur
 
 **Resistor splits.** The kit's corners move rhigh and rppd together, but its statistics vary them independently (8.3% and 3.3% sigma). The feed is rhigh and the ladder rppd, so the tap drops follow rppd/rhigh, and the flat part of the sum slides along the supply range. With the design of the time, rppd/rhigh at 0.76 of typical (rhigh 1700 with rppd 248 ohm/sq) gave a change of 1.29% from 2.2 to 3.6 V at ff with bcs passives and 70 C, against 0.59% with the corner's own resistors (reference alone, schematic, scripts/fit_reference.py --check). ref_supply and ref_temp now also run at 0.76 and at 1.31 (rhigh 1078 with rppd 270) through alterparam and reset, for the rows ref_supply_split and ref_temp_split. A run keeps its mismatch draw and its .temp across the reset. We checked this by setting the first split to the corner's own sheet values in a sample's deck, which then printed the corner's figures to the last digit.
 
-**Refit over the splits.** The four tap resistances, the four output widths and the branch length were refitted by scripts/fit_reference.py (Nelder-Mead, 120 evaluations from the sizes above) over the supply change and the temperature span at tt, at ss with wcs passives and at ff with bcs passives, each with the corner's resistors and both splits, and at both crossings. The worst change went from 1.29% to 0.52% (reference alone, schematic). The fit scaled the replicas with the outputs (0.84, 0.99 and 2.12 um), and the osc bench then found no operating point at tt, on the schematic and on the extracted core (every stepping method failed, then the transient operating point went to NaN). The replicas are back at 0.85, 1, 1.65 and 2 um, which moves the fitted figures by under 0.03%, and osc runs again (32.302 kHz at tt, extracted). Note that osc at ss found no operating point before this change as well, and neither did two points of the drift bench in any of their four attempts, with the earlier sizes as with the new ones: the first run at ff (code 16, 3.0 V, 27 C) and, at tt, code 17 at 2.2 V and 0 C. With the earlier sizes the first run at ss stopped too, where the new sizes run. ngspice named the pnpMPA in each of these stops, but their cause was the free latch of the en up-shifter in the operating point (see Operating point with the up-shifters), and they ran once the benches started the shifter latches by .ic. With the core extracted (`signoff sim signoff/shuteye.toml ref_supply ref_temp --corner C --samples 8`), the change over both splits is 0.43 to 0.59% at the five corners and the temperature span at most 0.78% over every sample. Over 8 samples the supply change still reaches 1.60% (tt sample 5, code 31 at rppd/rhigh 1.31), one value of 40 above 1.5%, and 1.49% at ss and ss_bcs. The row stays in signoff/pending. The drift bench at ss keeps code 24, with 0.29% error after trim and 1.65% drift (extracted). Over mismatch at tt the drift bench was run outside CI on the extracted core with seed 7 (`signoff sim signoff/shuteye.toml drift --corner tt --samples 8 --seed 7`, on two cores). The nominal run and samples 1 to 3 finished before the run was stopped for time, and none of them stopped or needed the retry. The nominal run also passed code 17 at 2.2 V and 0 C, where the earlier runs had stopped. Samples 4 and 5 were stopped part way, after keeping codes 17 and 16, and samples 6 to 8 were not started.
+**Refit over the splits.** The four tap resistances, the four output widths and the branch length were refitted by scripts/fit_reference.py (Nelder-Mead, 120 evaluations from the sizes above) over the supply change and the temperature span at tt, at ss with wcs passives and at ff with bcs passives, each with the corner's resistors and both splits, and at both crossings. The worst change went from 1.29% to 0.52% (reference alone, schematic). The fit scaled the replicas with the outputs (0.84, 0.99 and 2.12 um), and the osc bench then found no operating point at tt, on the schematic and on the extracted core (every stepping method failed, then the transient operating point went to NaN). The replicas are back at 0.85, 1, 1.65 and 2 um, which moves the fitted figures by under 0.03%, and osc runs again (32.302 kHz at tt, extracted). Note that osc at ss found no operating point before this change as well, and neither did two points of the drift bench in any of their four attempts, with the earlier sizes as with the new ones: the first run at ff (code 16, 3.0 V, 27 C) and, at tt, code 17 at 2.2 V and 0 C. With the earlier sizes the first run at ss stopped too, where the new sizes run. ngspice named the pnpMPA in each of these stops, but their cause was the free latch of the en up-shifter in the operating point (see Operating point with the up-shifters), and they ran once the benches started the shifter latches by .ic. With the core extracted (`signoff sim signoff/shuteye.toml ref_supply ref_temp --corner C --samples 8`), the change over both splits is 0.43 to 0.59% at the five corners and the temperature span at most 0.78% over every sample. Over 8 samples the supply change still reaches 1.60% (tt sample 5, code 31 at rppd/rhigh 1.31), one value of 40 above 1.5%, and 1.49% at ss and ss_bcs. The row stays in signoff/pending. The drift bench at ss keeps code 24, with 0.29% error after trim and 1.65% drift (extracted). Over mismatch at tt the drift bench was run outside CI on the extracted core with seed 7 (`signoff sim signoff/shuteye.toml drift --corner tt --samples 8 --seed 7`, on two cores). The nominal run and samples 1 to 3 finished before the run was stopped for time, and none of them stopped or needed the retry. The nominal run also passed code 17 at 2.2 V and 0 C, where the earlier runs had stopped. Samples 4 and 5 were stopped part way, after keeping codes 17 and 16, and samples 6 to 8 were not started. With the shorter drift windows (Shorter runs) the whole set was run again (`signoff sim signoff/shuteye.toml drift --corner tt --samples 8 --seed 7`, extracted core, outside CI): the nominal part kept code 17 with 1.89% drift, and the 8 samples kept codes 15 to 18 with trim errors of 0.06 to 0.95% and drift of 1.79 to 2.32% (sample 3, code 16). That is within the 4% row with margin and over the 2% stretch in five samples. Two runs of that set first ended at the bench's 30-minute limit while they ran at low priority beside CI, and were run again.
 
 | Run | Code kept | Error after trim | Drift |
 |---|---|---|---|
