@@ -156,7 +156,7 @@ No block is a feedback amplifier. The comparators run open loop, the latch is a 
 | sequencing_up | vdd ramps with vddl at 0 V, vddl arrives 300 us later | en reads low and the current stays under 10 nA while vddl is absent, then clk starts |
 | sequencing_drop | vddl falls to 0 V while the oscillator runs | en low, clk low and under 10 nA 300 us later |
 
-The clock gate holds clk low from en until the third rising edge of the latch, when the period is final, and ready rises with that edge. Its count is cleared while the oscillator is off and until the comparators' bias is up, so a part powered up with en already high counts from zero as well. The first clk period after en is within 0.013% of the final one at every corner, against 27 to 44% short before the gate, and the first clean edge comes 138 to 251 us after en, most of it the reference and its bias lines charging at nA levels (settle, the CI run). ngspice stops the supply-ramp runs in some cases at -20 C (startup_supply at ff_wcs, sequencing_up at ss in 5 of 8 samples); see Limitations.
+The clock gate holds clk low from en until the third rising edge of the latch, when the period is final, and ready rises with that edge. Its count is cleared while the oscillator is off and until the comparators' bias is up, so a part powered up with en already high counts from zero as well. The first clk period after en is within 0.013% of the final one at every corner, against 27 to 44% short before the gate, and the first clean edge comes 138 to 251 us after en, most of it the reference and its bias lines charging at nA levels (settle, the CI run). ngspice stops some supply-ramp runs (startup_supply at ff_wcs, sequencing_up at ss in 5 of 8 samples); see Limitations.
 
 ## Disable timing
 
@@ -175,4 +175,4 @@ en low takes effect at the end of the current high phase of clk, so the last hig
 - The test-mode logic releases its clock domains with no reset synchroniser, so that the gate opens on the first clk edge. Only the gate register, and the lowest count bit on the tck side, can go metastable at release, and each has a whole clock period to settle. The routed logic's worst hold slack is 0.12 ns at the fast corner with the 5% derate.
 - A simulation of the IP that starts enabled at its operating point should start each up-shifter's latch (x and xb) in the state of its pin, and the clock gate's run and bias_up at vdd, by .ic, as the benches do. Left free, these latches made the operating point fail at ss, ff and tt in every stepping method (design notes).
 - The up-shifters were simulated with their inputs at 0 V and at the corner's vddl (1.08 to 1.32 V) through 10 kohm, at every vdd from 2.2 to 3.6 V. No input threshold has been characterised, so drive en and the trim pins rail to rail in the vddl domain.
-- Every row of the specification is met at every corner in the CI run. Four items stand in the pending list. The drawn core is 316 x 310 um (97,824 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The project's own row on the reference's change over supply at the resistor splits (1.5%) reads 1.61% in one of 40 values (tt, sample 5, code 31, rppd/rhigh at 1.31 of typical), from mismatch of the reference's input transistor against its output cells. Three attempts are recorded in the design notes, and a feed of rppd, the best of them on the schematic, is left for a later drawing. The project's own rows on power-up with vddl absent (sequencing_up) and on start-up from a supply ramp (startup_supply) are not judged at ss and at ff_wcs, because ngspice stops those runs with 'timestep too small' during the vdd ramp at -20 C, in 5 of 8 samples at ss and at ff_wcs. With a 100 ns step limit the stopped sequencing samples tried ran and met every row. A top-level simulation of a supply ramp at -20 C should use such a step limit until the cause, the clock gate's count latches switching together near 0.6 V, is mended (design notes, Supply ramp at ss, still open).
+- Every row of the specification is met at every corner in the CI run. Four items stand in the pending list. The drawn core is 316 x 310 um (97,824 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The project's own row on the reference's change over supply at the resistor splits (1.5%) reads 1.61% in one of 40 values (tt, sample 5, code 31, rppd/rhigh at 1.31 of typical), from mismatch of the reference's input transistor against its output cells. Three attempts are recorded in the design notes, and a feed of rppd, the best of them on the schematic, is left for a later drawing. The project's own rows on power-up with vddl absent (sequencing_up) and on start-up from a supply ramp (startup_supply) are not judged at ss and at ff_wcs, because ngspice stops those runs with 'timestep too small' during the vdd ramp, in 5 of 8 samples at ss (-20 C) and at ff_wcs (70 C). With a 100 ns step limit the stopped sequencing samples tried ran and met every row. A top-level simulation of a supply ramp should use such a step limit until the cause, the clock gate's count latches switching together near 0.6 V, is mended (design notes, Supply ramp at ss, still open).

@@ -105,7 +105,7 @@ The worst drift is 2.48% (sample 3).
 | vdd ramp of 20, 50 or 200 us in place of 100 us (one sample, with the 50 fF on bias_up) | ran; 500 us stopped at 130 us |
 | vddl rising in 20 us in place of 1 us | the stop at vddl's edge is gone |
 
-Each change moves the stops between samples and corners rather than removing them, as a stop that depends on the time grid does. So the gate is unchanged, vddl rises in 20 us in the sequencing bench, and sequencing_up at ss still stops in 5 of 8 samples (signoff sim, CI seed, core extracted) and startup_supply at ff_wcs once. Those rows stand in signoff/pending. The 100 ns step limit is the one remedy that held, at a cost that CI cannot carry, and it is what a top-level simulation of a supply ramp at -20 C should use until the cause is found.
+Each change moves the stops between samples and corners rather than removing them, as a stop that depends on the time grid does. So the gate is unchanged, vddl rises in 20 us in the sequencing bench, and sequencing_up at ss still stops in 5 of 8 samples (signoff sim, CI seed, core extracted) and startup_supply at ff_wcs once. Those rows stand in signoff/pending. The 100 ns step limit is the one remedy that held, at a cost that CI cannot carry, and it is what a top-level simulation of a supply ramp should use until the cause is found.
 
 **Supply-step bench.** Its first version compared its runs with `if $run eq 'large'`, which ngspice reads as vectors, so the second run repeated the first. It also took the period in which the step lands to be the one after the fourth rise from 0.1 ms, which held only at tt. The bench now loops on a number and finds the period in which the step lands from the rises around it.
 
