@@ -91,7 +91,7 @@ The worst drift is 2.48% (sample 3).
 
 **Count cleared until the bias is up.** The count was cleared only while run was low, so with en held high through a supply ramp it woke in any state and could open clk before the third edge, and its latches switched while vdd was a few hundred mV. startup_supply then stopped with 'timestep too small' at ss, ss_bcs and ff_wcs, and startup_supply_vref at tt, ss and ss_bcs, with the startup rig's B sources as with plain PWL sources, and a 100 ns step limit still left stops at tt and ss_bcs. The count is now also cleared until one bias unit has charged a node, bias_up, which a low run discharges. That node rose a few us after the comparators' bias, long before the first rising edge of q, and it draws no current once charged. The same decks then ran at tt, ss and ss_bcs (first clean edge at 194 us at tt and 237 us at ss from the start of the ramp). The startup rig drives vdd and en from plain PWL sources too, since B sources that read a node are a known trouble with KLU (see B sources and the operating point). In the clean-clone CI run that followed, the drift bench at tt failed its operating point at code 17, 3.0 V and -20 C, with its retry as well, since bias_up and the run latch were free there while the rest of the loop is held. With both started at vdd by .ic, the same deck converged (33.456 kHz), and every bench that starts enabled now sets them.
 
-**Supply ramp at ss, still open.** The clean-clone CI run of the tree with the count clear (signoff run --only spec, -j 6) stopped sequencing_up at ss in 6 of 16 runs, 30 to 49 us into the vdd ramp (vdd about 0.6 to 1.1 V) and once at vddl's 1 us edge at 400 us, and startup_supply at ff_wcs 55 us into its ramp, each with 'timestep too small' naming the pnpMPA. Saved waveforms of a stopped sample show clear rising from 0.2 to 0.49 V in 3 us at vdd 0.62 V, while every latch of the count is pulled through its threshold at once. Tried on copies of the stopped runs, or with signoff sim at the CI seed:
+**Supply ramp at ss, still open.** A spec check of the tree with the count clear (signoff run --only spec, -j 6, in the working tree) stopped sequencing_up at ss in 6 of 16 runs, 30 to 49 us into the vdd ramp (vdd about 0.6 to 1.1 V) and once at vddl's 1 us edge at 400 us, and startup_supply at ff_wcs 55 us into its ramp, each with 'timestep too small' naming the pnpMPA. Saved waveforms of a stopped sample show clear rising from 0.2 to 0.49 V in 3 us at vdd 0.62 V, while every latch of the count is pulled through its threshold at once. Tried on copies of the stopped runs, or with signoff sim at the CI seed:
 
 | Change | Result |
 |---|---|
