@@ -160,6 +160,8 @@ That retry was needed once in the runs that checked it (drift at tt, ss, ff and 
 
 **B sources and the operating point.** At ff and 70 C the comparator bench failed its operating point in every stepping method, and the transient stopped with 'timestep too small'. The disabled latch was not the cause. With KLU the enabled core fails the same way whenever the deck holds a B source whose value depends on a node, even one that drives nothing, and it converges with an E source or the sparse solver in its place. The bench now drives en and the capacitor release from plain PWL sources, and alter sets their levels for each supply. On the extracted core the comparator run gives 0.978 / 1.004 us at 2.2 / 3.6 V at ff, 2.2 V, 70 C and 1.119 / 1.148 us at ff with wcs passives (corner study), and the other four corners give the same delays as before.
 
+**Fault builds at once.** The CI run of the last tree failed its fault trim_lsb_group_doubled because the build itself failed: the kit's PCell library writes each preprocessed module to one fixed name in the temporary folder (via_stack_code_pre.py) and removes it after, and the three fault builds ran make netlist at the same time, so one build lost the file to another. Each layout build now gives KLayout a temporary folder of its own under build/layout (Makefile), and the three faults passed in the next clean-clone CI run.
+
 **Shorter runs.** The spec check of signoff/shuteye.toml with the shifters and the clock gate in took 600 CPU-minutes (signoff run --only spec -j 6 on 8 cores, 91 minutes, /usr/bin/time), four times the 152 that the whole CI took for the landed design. CPU time sampled per ngspice process from /proc put drift at 154 minutes, settle 70, supply_step 38, vref_loss 34, sequencing_up 30, agree 29, clean_clock 25, the three start-up benches 43, osc 14 and sequencing_drop 13, and the model bench most of the rest. A whole-oscillator deck now holds 466 PSP transistors (the up-shifters and the gate added 182), device evaluation is about 85% of a run (ngspice rusage, settle at tt), and each clk edge costs about 200 time points, as the comparator, latch, gate, level shifter and load switch one after another, each over about 30 points at trtol=1. With trtol at 7 or 3, trtol 7 with gmin 1e-12, or trtol 7 with a 1e14 ohm shunt on every node, the settle deck at tt stopped with 'timestep too small' between 20 and 177 us, so trtol stays 1. What changed instead:
 
 - The benches load clk with the clock inputs of four flip-flops (an sg13g2_inv_1 into another, benches/clk_load.spice) in place of four whole sg13g2_dfrbp_1, whose input inverter has the same devices. A deck loses 120 transistors, the settle deck to 0.5 ms ran in 80 s against 107 to 128 s (single runs on this machine under varying load), and osc at tt reads the same 32.263 kHz while the current from vddl falls from 10.0 to 4.6 nA, the flip-flops' own leakage, which is not the IP's.
