@@ -36,7 +36,8 @@ xosc vdd vddl 0 en trim0 trim1 trim2 trim3 trim4 vref clk ready shuteye_osc
 .ic v(xosc.xup_trim3.x)=0 v(xosc.xup_trim3.xb)={vdd}
 .ic v(xosc.xup_trim4.x)={vdd} v(xosc.xup_trim4.xb)=0
 
-* q and both ramps start at 0, and the last count stage so that the gate is open
+* q and both ramps start at 0, and the last count stage is set so that the
+* gate is open
 .ic v(xosc.q)=0 v(xosc.icha)=0 v(xosc.ichb)=0 v(xosc.xgate.master3)=0 v(xosc.xgate.slave3)=0
 * The clock gate's run latch and bias_up start high. Left free, they made
 * the drift bench's operating point fail at tt, -20 C.

@@ -24,7 +24,8 @@ JOBS = 3
 # A ramp run measures one period, which holds one ramp of each capacitor,
 # from the first rising edge after 0.02 ms, where the period is already
 # final within 0.003% (design notes, Shorter runs). It stops 0.02 ms plus
-# two periods after its start, the period taken long from the DC current. The largest ramp capacitance of the corners
+# two periods after its start, the period taken long from the DC current.
+# The largest ramp capacitance of the corners
 # is about 1.17 pF and the largest delay charge (td Ich) about 49 fC, at ff
 # with wcs passives; each gets 10 to 20% more.
 SETTLE_S = 0.02e-3
