@@ -19,7 +19,7 @@ xrunb_p run runb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xrunb_n run runb vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * timeout from the ramps
-* While q is stuck high (vref lost) capacitor B charges on past vref. Each
+* While q is stuck high capacitor B charges on past vref. Each
 * ramp is read by two stacked NMOS, which sink one bias unit only above about
 * 0.84 V (ff, 70 C) to 1.33 V (ss, -20 C), well clear of the 0.64 V peak of a
 * normal ramp. The bound so follows the charging current, like the half period.

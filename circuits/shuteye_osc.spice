@@ -28,7 +28,7 @@ xlatch vdd vss run set_n reset_n q rsta rstb sr_latch
 * clk held low until the period is final, and stopped at the end of a high phase
 * run, not en, enables the core and the latch, so that a falling en waits
 * for q to fall. The timeout on the ramps ends a high phase that never ends
-* by itself, as with vref lost.
+* by itself, as it would if the latch stopped at q = qb = 1.
 xgate vdd vss vbp vbc en_vdd q icha ichb run gated open clock_gate
 xshift vdd vddl vss gated clk level_shifter
 xshift_ready vdd vddl vss open ready level_shifter

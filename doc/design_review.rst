@@ -245,3 +245,8 @@ With every row of the specification met on the extracted core, the landed design
      - One short period on a supply transient
      - The drawn core kept vdd tracks away from the bias lines, ramps and stack nodes, the bias-line MIMs have vdd on their lower plate, and a 0.26 pF MIM from vdd to the cascode's source cancels the charge that a step pushes into iref (design notes, Supply step).
      - supply_step at every corner, with a row of 1% on the 0.3 V step and the 2.2 to 3.6 V step printed beside it.
+   * - 28
+     - Documents said clk stops with vref lost and en high. The comparators resolve near 0 V, so it runs 8 to 12 times nominal, and case 24 does not arise.
+     - Misleads integrators
+     - Documents corrected, circuit unchanged.
+     - No CI bench.

@@ -1,6 +1,6 @@
 # shuteye-clock
 
-shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws well under 1.5 uA. Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, filtered inside the IP, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
+shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws 0.45 uA at 3.0 V and 27 C, idle test-mode logic included (osc and flow benches, Results). Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, filtered inside the IP, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
 
 ```
  vdd 2.2..3.6 V     en, trim[4:0] (vddl levels)
@@ -47,7 +47,7 @@ The drawn core (nagata_ref and trim_mirror) is laid out by layout/core.py on the
 
 en and trim0 to trim4 are vddl-level inputs. Each enters through an up_shifter of its own (circuits/up_shifter.spice), an input inverter on vddl driving an NMOS pair into a PMOS latch with NMOS keepers on vdd, which draws no static current. While vddl is absent every shifter holds whatever state the ramp left, so vddl_sense clears them all: one bias unit lifts a node named dead whenever the core runs without vddl, a weak feedback holds it at vdd once raised, and a live vddl releases it. The oscillator then stops, and clk and ready are pulled low.
 
-The clock gate (circuits/clock_gate.spice) sits between the latch and the level shifter, on vdd and in sg13_hv devices only. A run latch, not en, enables the core and the latch, and it holds on after en falls until q falls, so the last high phase of clk is whole. A timeout ends that wait when a ramp climbs far past any normal peak, as it does with vref lost and the latch at q = qb = 1. clk stays low until the third rising edge of q after en, by when the period is final, and ready (through a second level shifter) rises with that edge and falls when en low has taken effect.
+The clock gate (circuits/clock_gate.spice) sits between the latch and the level shifter, on vdd and in sg13_hv devices only. A run latch, not en, enables the core and the latch, and it holds on after en falls until q falls, so the last high phase of clk is whole. A timeout ends that wait when a ramp climbs far past any normal peak, as it would if the latch stopped at q = qb = 1. clk stays low until the third rising edge of q after en, by when the period is final, and ready (through a second level shifter) rises with that edge and falls when en low has taken effect.
 
 The behavioural model (model/shuteye_osc.va, compiled by OpenVAF) has the IP's pins except ready, and it leaves out the clock gate: its clk runs from the first ramp after en and stops as soon as en falls. Two ramps charge an effective capacitance with the charging current of the selected code, a comparator 1 mV wide compares each with vref, a lag of three stages gives the full delay from a crossing to the other ramp's release, and the latch is a bistable state with stable points at 0 and 1. So the model has no events, and it runs in ngspice or any simulator that loads OSDI. Its parameters come from block runs that the model bench makes at the same corner and mismatch sample: both charging outputs at all 32 codes with the outputs held at 0.3 V, and the whole oscillator on transistors at codes 0, 16 and 31. The reference current enters the model through those 32 currents, since it reaches the mirror's diode inside the drawn core with no pin of its own. From the ramps of the three transistor runs the bench fits one effective capacitance (the DC current over the ramp's slope) and a delay td = td_fixed + td_charge / Ich. The model's defaults are the fit at tt, and at any parameters it runs as T = 2 (Ceff vref / Ich + td) within 0.01% (tests/test_model.py). `make trim-table CORNER=ss` writes its code-to-frequency table at a corner.
 

@@ -1,6 +1,6 @@
 # shuteye-clock datasheet
 
-shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from a 2.2 to 3.6 V supply over -20 to 70 C, draws about 0.41 uA from both supplies at 3.0 V and 27 C (0.45 uA with the idle test-mode logic), and is trimmed in one tester insertion through a count-based test mode. The charging current comes from a summed Nagata peaking reference with a VEB branch, which holds it flat over supply and temperature, so a part trimmed once at 3.0 V and 27 C stays within 1.5% over the whole range.
+shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from a 2.2 to 3.6 V supply over -20 to 70 C, draws about 0.41 uA from both supplies at 3.0 V and 27 C (0.45 uA with the idle test-mode logic), and is trimmed in one tester insertion through a count-based test mode. The charging current comes from a summed Nagata peaking reference with a VEB branch, which holds it flat over supply and temperature, so a part trimmed once at 3.0 V and 27 C changes by at most 1.93% over the whole range at the five corners (drift, the CI run below).
 
 ```
  vdd 2.2..3.6 V     en, trim[4:0] (vddl levels)
@@ -73,8 +73,8 @@ Every figure in the table comes from the `signoff run` of signoff/shuteye.toml i
 | Duty cycle |  | 50.00 | 50.01 | 50.01 | % | osc, extracted core |
 | Supply current, vdd | running, code 16 | 0.314 | 0.406 | 0.558 | uA | osc, extracted core |
 | Supply current, vddl | running, clk loaded by four clock inputs and 20 fF | 0.002 | 0.005 | 0.026 | uA | osc, schematic level shifter and load |
-| Supply current, test-mode logic idle | vddl, test_en low |  | 40.6 |  | nA | flow, typical Liberty |
-| Total supply current | running, idle logic included |  | 0.451 |  | uA | osc and flow |
+| Supply current, test-mode logic idle | vddl, test_en low, tt only (far more at ff and 70 C, below) |  | 40.6 |  | nA | flow, typical Liberty |
+| Total supply current | running, idle logic included, tt only (near 1.5 uA at ff and 70 C, below) |  | 0.451 |  | uA | osc and flow |
 | Current with en low | both supplies, clk load on its own supply | 0.16 | 0.22 | 1.37 | nA | standby, transient, extracted core |
 | Start-up from en | en to the first clean clk edge | 138 | 189 | 251 | us | settle, extracted core |
 | First clk period after en | against the final period |  | 0.0010 | 0.0121 | % | settle, extracted core |
@@ -96,7 +96,7 @@ Every figure in the table comes from the `signoff run` of signoff/shuteye.toml i
 | Logic setup slack | slow and fast Liberty, 5% derate | 478.6 |  |  | ns | flow, routed |
 | Logic hold slack | slow and fast Liberty, 5% derate | 0.12 |  |  | ns | flow, routed |
 
-The vddl current of the osc bench includes the clock inverters of its clk load but not the leakage of the flip-flops behind them (about 19 nA each at ff and 70 C). The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient: it sums the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset and of vref's filter, each turned into time by the ramp's slope, over two independent half periods. Over 1024 periods it adds about 0.6 us rms to a count, under one count of tck.
+The vddl current of the osc bench includes the clock inverters of its clk load but not the leakage of the flip-flops behind them. At ff and 70 C each of the test-mode logic's flip-flops leaks about 19 nA, and the logic has about forty. At ff, 3.6 V and 70 C (vddl 1.32 V, code 16) the osc deck with a synthesised netlist of the idle test-mode logic on vddl (test_en low, rst_n high, clk running) drew 1.495 uA from both supplies, 0.93 uA of it in the logic (run outside CI, core extracted, deck not kept). The idle logic and the total current are therefore given at tt only. The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient: it sums the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset and of vref's filter, each turned into time by the ramp's slope, over two independent half periods. Over 1024 periods it adds about 0.6 us rms to a count, under one count of tck.
 
 ## Trim procedure and test-mode timing
 
@@ -160,7 +160,7 @@ The clock gate holds clk low from en until the third rising edge of the latch, w
 
 ## Disable timing
 
-en low takes effect at the end of the current high phase of clk, so the last high phase is whole, and clk and ready are low from then on. The wait is at most one half period (about 15 us at 32.768 kHz) and 18.6 us at the slowest corner (clean_clock, en falling 1% into a high phase, the CI run). If vref is lost first, both comparators stay low and the latch never ends its high phase. The gate then ends it once a ramp has charged well past any normal peak, which depends on the charging current and not on vref. With vref stepped to 0 V at 0.5 ms and en low at 0.6 ms, the last fall of clk comes within 1.4 us of en low and the current is 0.13 to 1.71 nA by 0.8 ms (vref_loss, the CI run).
+en low takes effect at the end of the current high phase of clk, so the last high phase is whole, and clk and ready are low from then on. The wait is at most one half period (about 15 us at 32.768 kHz) and 18.6 us at the slowest corner (clean_clock, en falling 1% into a high phase, the CI run). If vref is lost while en is high, clk does not stop. Each released ramp trips its comparator at once, and clk runs far faster than nominal until en falls: 269.6 kHz at tt against 32.26 kHz before the loss, and 329 and 316 kHz at ss and ff (the vref_loss deck started enabled, vref stepped to 0 V in 1 us at 0.1 ms and en low at 0.2 ms, run outside CI, core extracted, deck not kept). en low still stops it at the end of a high phase, 0.75 us after en at tt in that run. With vref stepped to 0 V at 0.5 ms and en low at 0.6 ms, the last fall of clk comes within 1.4 us of en low and the current is 0.13 to 1.71 nA by 0.8 ms (vref_loss, the CI run).
 
 | Case | Shortest clk phase | clk edges after en low has taken effect |
 |---|---|---|

@@ -81,7 +81,7 @@ The worst drift is 2.48% (sample 3).
 
 **Runt at stop and short periods at start.** With en driving the latch, en falling 20 ns after a rising clk edge pulled q low at once and left a 20 ns high phase, and the first periods after en were 27 to 44% short while the bias lines settled. A run latch now enables the core and the latch in place of en. It holds on after en falls until q falls, so the last high phase is whole, and a count of three rising edges of q keeps clk low until the period is final. In the clean_clock bench at tt (core extracted, other blocks schematic) the shortest clk phase is 49.99% of the period, en falling at 1, 50 and 99% of the first clean high phase stops clk 15.2, 7.7 and 0.15 us later at the end of that phase, and no edge follows.
 
-**High phase that never ends.** With vref lost both comparator outputs fall, the latch sits at q = qb = 1, and a run latch that waits for q to fall never lets go, so the oscillator would stay on. Two stacked NMOS on each ramp pull det low once a ramp is well past any normal peak, which ends the wait. In the vref_loss bench (core extracted, other blocks schematic) ramp B had long passed that level when en fell at 0.6 ms, so clk fell 0.7 to 1.8 us after en over the five corners, and the current from both supplies from 0.8 ms was 0.19 nA at tt and at most 1.68 nA (ff_wcs).
+**High phase that never ends.** If both comparator outputs stayed low, the latch would sit at q = qb = 1, and a run latch that waits for q to fall would never let go, so the oscillator would stay on. Two stacked NMOS on each ramp pull det low once a ramp is well past any normal peak, which ends the wait. Losing vref does not lead there. The PMOS-input comparators still resolve with both inputs near 0 V, so each released ramp trips its comparator at once and clk runs far faster than nominal until en falls, and en low then stops it at the end of a high phase (datasheet, Disable timing). In the vref_loss bench (core extracted, other blocks schematic) clk fell 0.7 to 1.8 us after en over the five corners, and the current from both supplies from 0.8 ms was 0.19 nA at tt and at most 1.68 nA (ff_wcs).
 
 **Operating point of the disabled oscillator, again.** With the gate in, the settle and clean_clock benches failed their operating point at tt in every stepping method, with a singular matrix at a resistor of the core. With the gate replaced by wires the same deck converged. The loop from run through the core and the latch back to run offers the solver a second state (run and q high) that only the timeout rules out at DC. Decks that start disabled now set run and q to 0 by .ic, and then converge.
 
