@@ -1,6 +1,6 @@
 # shuteye-clock
 
-shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws 0.45 uA at 3.0 V and 27 C, idle test-mode logic included (osc and flow benches, Results). Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, filtered inside the IP, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
+shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from 2.2 to 3.6 V over -20 to 70 C and draws 0.45 uA at 3.0 V and 27 C, idle test-mode logic included (osc bench on the extracted core and flow bench, Results). Two MIM capacitors are charged in turn by a current from a summed Nagata peaking reference, trimmed by a 5-bit cascode PMOS mirror. Each ramp is compared with an external 0.6 V reference, filtered inside the IP, and an SR latch swaps the capacitors at every crossing. The latch output is shifted to the 1.2 V logic supply and is the clock. A count-based test mode lets a tester trim the part in one insertion.
 
 ```
  vdd 2.2..3.6 V     en, trim[4:0] (vddl levels)
@@ -92,7 +92,7 @@ The figures below come from the `signoff run` of signoff/shuteye.toml in .ci/run
 | Model against transistors, codes 0, 16, 31, 8, 24 (%) | 0.053 | 0.051 | 0.125 | 0.096 | 0.035 | 2 | agree |
 | Transistor span, f(31)/f(0) | 2.312 | 2.313 | 2.307 | 2.313 | 2.308 | 2.2 (own row) | agree |
 
-The benches load clk with the clock inputs of four flip-flops and 20 fF of wire (benches/clk_load.spice: an sg13g2_inv_1 into another, the devices behind an sg13g2_dfrbp_1 clock pin), and the current from vddl includes those inverters. The flip-flops' own leakage, about 19 nA each at ff and 70 C, belongs to the logic that the clock drives and is not counted. The standby bench puts the load on its own supply. The test-mode logic is not in the osc bench: its idle current on vddl is 40.6 nA by the typical Liberty (flow bench, leakage and the clock gate's clk pin at 32.768 kHz), so the total at tt with the idle logic is 0.451 uA. The jitter (15.4 to 22.8 ns rms over one period at the five corners, `make jitter`) is an estimate from the landed design before the pins and the clock gate, and it was not run again. It is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. jitter.sp takes the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset (kT/C) and of vref's filter, each turned into time by the ramp's slope, and sums two independent half periods.
+The benches load clk with the clock inputs of four flip-flops and 20 fF of wire (benches/clk_load.spice: an sg13g2_inv_1 into another, the devices behind an sg13g2_dfrbp_1 clock pin), and the current from vddl includes those inverters. The flip-flops' own leakage, far larger at ff and 70 C (datasheet, Electrical characteristics), belongs to the logic that the clock drives and is not counted. The standby bench puts the load on its own supply. The test-mode logic is not in the osc bench: its idle current on vddl is 40.6 nA by the typical Liberty (flow bench, leakage and the clock gate's clk pin at 32.768 kHz), so the total at tt with the idle logic is 0.451 uA. The jitter (15.4 to 22.8 ns rms over one period at the five corners, `make jitter`) is an estimate from the landed design before the pins and the clock gate, and it was not run again. It is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. jitter.sp takes the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset (kT/C) and of vref's filter, each turned into time by the ramp's slope, and sums two independent half periods.
 
 The supply-order benches ran at ss and ff over the 8 samples (the same CI run, core extracted, other blocks schematic). With vddl absent after the vdd ramp the current from both supplies was 1.26 to 1.29 nA at ff and 0.11 to 0.12 nA at ss (the three samples of eight that ngspice did not stop), with en and clk low, and clk started 143 to 249 us after vddl arrived (sequencing_up). With vddl dropped while running, the shifted en fell 41 to 56 us later, clk stayed low, and the current was 0.10 to 1.26 nA (sequencing_drop).
 

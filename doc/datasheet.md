@@ -1,6 +1,6 @@
 # shuteye-clock datasheet
 
-shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from a 2.2 to 3.6 V supply over -20 to 70 C, draws about 0.41 uA from both supplies at 3.0 V and 27 C (0.45 uA with the idle test-mode logic), and is trimmed in one tester insertion through a count-based test mode. The charging current comes from a summed Nagata peaking reference with a VEB branch, which holds it flat over supply and temperature, so a part trimmed once at 3.0 V and 27 C changes by at most 1.93% over the whole range at the five corners (drift, the CI run below).
+shuteye-clock is a 32.768 kHz relaxation oscillator for the always-on domain of a microcontroller on IHP SG13G2. It runs from a 2.2 to 3.6 V supply over -20 to 70 C, draws about 0.41 uA from both supplies at 3.0 V and 27 C (0.45 uA with the idle test-mode logic), and is trimmed in one tester insertion through a count-based test mode. The charging current comes from a summed Nagata peaking reference with a VEB branch, which holds it flat over supply and temperature, so a part trimmed once at 3.0 V and 27 C changes by at most 1.93% over the whole range at the five corners (drift bench, extracted core, the CI run below).
 
 ```
  vdd 2.2..3.6 V     en, trim[4:0] (vddl levels)
@@ -73,8 +73,8 @@ Every figure in the table comes from the `signoff run` of signoff/shuteye.toml i
 | Duty cycle |  | 50.00 | 50.01 | 50.01 | % | osc, extracted core |
 | Supply current, vdd | running, code 16 | 0.314 | 0.406 | 0.558 | uA | osc, extracted core |
 | Supply current, vddl | running, clk loaded by four clock inputs and 20 fF | 0.002 | 0.005 | 0.026 | uA | osc, schematic level shifter and load |
-| Supply current, test-mode logic idle | vddl, test_en low, tt only (far more at ff and 70 C, below) |  | 40.6 |  | nA | flow, typical Liberty |
-| Total supply current | running, idle logic included, tt only (near 1.5 uA at ff and 70 C, below) |  | 0.451 |  | uA | osc and flow |
+| Supply current, test-mode logic idle | vddl, test_en low, tt only (ff and 70 C below the table) |  | 40.6 |  | nA | flow, typical Liberty |
+| Total supply current | running, idle logic included, tt only (ff and 70 C below the table) |  | 0.451 |  | uA | osc and flow |
 | Current with en low | both supplies, clk load on its own supply | 0.16 | 0.22 | 1.37 | nA | standby, transient, extracted core |
 | Start-up from en | en to the first clean clk edge | 138 | 189 | 251 | us | settle, extracted core |
 | First clk period after en | against the final period |  | 0.0010 | 0.0121 | % | settle, extracted core |
@@ -96,7 +96,7 @@ Every figure in the table comes from the `signoff run` of signoff/shuteye.toml i
 | Logic setup slack | slow and fast Liberty, 5% derate | 478.6 |  |  | ns | flow, routed |
 | Logic hold slack | slow and fast Liberty, 5% derate | 0.12 |  |  | ns | flow, routed |
 
-The vddl current of the osc bench includes the clock inverters of its clk load but not the leakage of the flip-flops behind them. At ff and 70 C each of the test-mode logic's flip-flops leaks about 19 nA, and the logic has about forty. At ff, 3.6 V and 70 C (vddl 1.32 V, code 16) the osc deck with a synthesised netlist of the idle test-mode logic on vddl (test_en low, rst_n high, clk running) drew 1.495 uA from both supplies, 0.93 uA of it in the logic (run outside CI, core extracted, deck not kept). The idle logic and the total current are therefore given at tt only. The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient: it sums the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset and of vref's filter, each turned into time by the ramp's slope, over two independent half periods. Over 1024 periods it adds about 0.6 us rms to a count, under one count of tck.
+The vddl current of the osc bench includes the clock inverters of its clk load but not the leakage of the flip-flops behind them. The test-mode logic holds 38 flip-flops, which leak far more at ff and 70 C than at tt. At ff, 3.6 V and 70 C (vddl 1.32 V, code 16) the osc deck with a synthesised netlist of the idle test-mode logic on vddl (test_en low, rst_n high, clk running) drew 1.495 uA from both supplies, 0.93 uA of it in the logic (run outside CI, core extracted, deck not kept). The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient: it sums the noise of the charging current over a ramp, of the comparator over the window in which the ramp crosses its linear range, of the capacitor reset and of vref's filter, each turned into time by the ramp's slope, over two independent half periods. Over 1024 periods it adds about 0.6 us rms to a count, under one count of tck.
 
 ## Trim procedure and test-mode timing
 
@@ -175,4 +175,4 @@ en low takes effect at the end of the current high phase of clk, so the last hig
 - The test-mode logic releases its clock domains with no reset synchroniser, so that the gate opens on the first clk edge. Only the gate register, and the lowest count bit on the tck side, can go metastable at release, and each has a whole clock period to settle. The routed logic's worst hold slack is 0.12 ns at the fast corner with the 5% derate.
 - A simulation of the IP that starts enabled at its operating point should start each up-shifter's latch (x and xb) in the state of its pin, and the clock gate's run and bias_up at vdd, by .ic, as the benches do. Left free, these latches made the operating point fail at ss, ff and tt in every stepping method (design notes).
 - The up-shifters were simulated with their inputs at 0 V and at the corner's vddl (1.08 to 1.32 V) through 10 kohm, at every vdd from 2.2 to 3.6 V. No input threshold has been characterised, so drive en and the trim pins rail to rail in the vddl domain.
-- Every row of the specification is met at every corner in the CI run. Four items stand in the pending list. The drawn core is 316 x 310 um (97,824 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The project's own row on the reference's change over supply at the resistor splits (1.5%) reads 1.61% in one of 40 values (tt, sample 5, code 31, rppd/rhigh at 1.31 of typical), from mismatch of the reference's input transistor against its output cells. Three attempts are recorded in the design notes, and a feed of rppd, the best of them on the schematic, is left for a later drawing. The project's own rows on power-up with vddl absent (sequencing_up) and on start-up from a supply ramp (startup_supply) are not judged at ss and at ff_wcs, because ngspice stops those runs with 'timestep too small' during the vdd ramp, in 5 of 8 samples at ss (-20 C) and at ff_wcs (70 C). With a 100 ns step limit the stopped sequencing samples tried ran and met every row. A top-level simulation of a supply ramp should use such a step limit until the cause, the clock gate's count latches switching together near 0.6 V, is mended (design notes, Supply ramp at ss, still open).
+- Every row of the specification is met at every corner in the CI run. Four items stand in the pending list. The drawn core is 316 x 310 um (97,824 um2, signoff/core.toml) against the plan's target of 200 x 200 um, which is a target of the plan and not a limit. The project's own row on the reference's change over supply at the resistor splits (1.5%) reads 1.61% at tt, sample 5 (code 31, rppd/rhigh at 1.31 of typical), and 1.501% in the same sample at ss and ss_bcs, three of 40 values above the limit, from mismatch of the reference's input transistor against its output cells. Three attempts are recorded in the design notes, and a feed of rppd, the best of them on the schematic, is left for a later drawing. The project's own rows on power-up with vddl absent (sequencing_up) and on start-up from a supply ramp (startup_supply) are not judged at ss and at ff_wcs, because ngspice stops those runs with 'timestep too small' during the vdd ramp, in 5 of 8 samples at ss (-20 C) and at ff_wcs (70 C). With a 100 ns step limit the stopped sequencing samples tried ran and met every row. A top-level simulation of a supply ramp should use such a step limit until the cause, the clock gate's count latches switching together near 0.6 V, is mended (design notes, Supply ramp at ss, still open).
